@@ -150,16 +150,22 @@ module tidal_cal (
       preset_set    <= hold_edge || (strobe_set && !sar_bit[0]);
       sample_return <= strobe_set && sar_bit[0];
 
-      if (hold_edge) begin
-        sar_bit               <= TRIM_MID;
-        trim_code[cell_index] <= TRIM_MID;
-        sel_m[cell_index]     <= 1'b1;
-      end else if (strobe_set) begin
-        sar_bit               <= sar_bit >> 1;
-        trim_code[cell_index] <= (trim_code[cell_index] & ~(sar_bit & {5{q}})) | (sar_bit >> 1);
-        if (sar_bit[0])
-          sel_m[cell_index] <= 1'b0;
-      end
+      if (hold_edge)
+        sar_bit <= TRIM_MID;
+      else if (strobe_set)
+        sar_bit <= sar_bit >> 1;
+
+      for (int k = 0; k < CELLS; k++)
+        if (cell_index == k) begin
+          if (hold_edge) begin
+            trim_code[k] <= TRIM_MID;
+            sel_m[k]     <= 1'b1;
+          end else if (strobe_set) begin
+            trim_code[k] <= (trim_code[k] & ~(sar_bit & {5{q}})) | (sar_bit >> 1);
+            if (sar_bit[0])
+              sel_m[k] <= 1'b0;
+          end
+        end
     end
 
   // ---------------------------------------------------------------------------
