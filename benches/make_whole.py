@@ -8,8 +8,8 @@
 # Timeline in microseconds, clock rising at whole microseconds
 # ------------------------------------------------------------------------------
 RAMP = 10.0
-RESET_RELEASE = 40.25
-TRIM_START = 430.5
+RESET_RELEASE = 20.25
+TRIM_START = 410.5
 STEP = 3.0
 PATTERN = [0] + [c for k in range(1, 16) for c in (64 * k - 1, 64 * k)] + [1023]
 CAL_START_LOW = TRIM_START + STEP * len(PATTERN) + 0.5
@@ -62,8 +62,9 @@ out("* " + "-" * 70)
 out("* logic models")
 out("* " + "-" * 70)
 out('.model tidal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/tidal_cosim.vvp"]')
-out(".model tidal_adc adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=1e-10 fall_delay=1e-10)")
-out(".model tidal_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=2e-9 t_fall=2e-9)")
+out(".model tidal_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1e-10 fall_delay=1e-10)")
+out(".model tidal_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=10e-9 t_fall=10e-9)")
+out(".model tidal_clock d_osc(cntl_array=[0 2] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=180 rise_delay=1e-9 fall_delay=1e-9)")
 out("")
 out("* " + "-" * 70)
 out("* supply, reference and load")
@@ -71,15 +72,15 @@ out("* " + "-" * 70)
 out(f"Vdd vdd 0 PWL(0 0 {RAMP}u {{vdd}})")
 out(f"Iref 0 iref PWL(0 0 {RAMP}u 1u)")
 out("Rref iref 0 100Meg")
-out("Vload iout bridge 0")
-out("Rbridge bridge 0 50k")
-out("Cbridge bridge 0 5p")
+out("Rbridge iout 0 50k")
+out("Cbridge iout 0 5p")
 out("")
 out("* " + "-" * 70)
-out("* clock, reset and calibration start through 1 kOhm")
+out("* clock, reset and calibration start")
 out("* " + "-" * 70)
-out("Vclk clk_s 0 PULSE(0 {vdd} 0 5n 5n 495n 1u)")
-out("Rclk clk_s clk 1k")
+out("* The clock is a digital source because clk feeds only the co-simulated logic.")
+out("Vclock_rate clock_rate 0 1")
+out("Aclock clock_rate clk tidal_clock")
 out(step_source("Vrst", "rst_n", [(RESET_RELEASE, "{vdd}"), (RESET2, "0"), (RESET2_RELEASE, "{vdd}")], "0"))
 out(step_source("Vcal", "cal_start", [(RESET_RELEASE, "{vdd}"), (CAL_START_LOW, "0")], "0"))
 out("")
@@ -93,13 +94,16 @@ out("* " + "-" * 70)
 out("* device under test")
 out("* " + "-" * 70)
 out("Xdut vdd 0 iref iout clk rst_n cal_start " + " ".join(f"code{bit}" for bit in range(9, -1, -1)) + " cal_done tidal")
-for node in ["clk", "rst_n", "cal_start"] + [f"code{bit}" for bit in range(10)]:
+for node in ["rst_n", "cal_start"] + [f"code{bit}" for bit in range(10)]:
     out(f"Cpin_{node} {node} 0 20f")
 out("Cpin_cal_done cal_done 0 20f")
 out("")
 out(".control")
 out("set num_threads=1")
-out("save i(Vload) v(cal_done) v(cal_start) v(vdd) v(xdut.xcore.vbp)")
+out("save v(iout) v(cal_done) v(vdd)")
+out("* Icarus cannot undo a rejected step, so steps are kept short (100 ns) and a time")
+out("* point gets up to 100 Newton iterations before it is rejected.")
+out("option itl4=100")
 out(f"tran 20n {STOP}u 0 100n")
 out(f"meas tran t_done when v(cal_done)={{vdd/2}} rise=1")
 out(f"let cal_cycles = (t_done - {RESET_RELEASE}e-6) / 1e-6")
@@ -107,7 +111,8 @@ out('echo "cal_cycles = $&cal_cycles"')
 for label, start in (("trim", TRIM_START), ("raw", RAW_START)):
     for index, code in enumerate(PATTERN):
         at = start + STEP * index + STEP - 0.1
-        out(f"meas tran {label}{index} find i(Vload) at={at:.4f}u")
+        out(f"meas tran {label}{index} find v(iout) at={at:.4f}u")
+        out(f"let {label}{index} = {label}{index} / 50e3")
         out(f'echo "transfer {label} {code} $&{label}{index}"')
 out("let fullscale_ua = trim31 * 1e6")
 out('echo "fullscale_ua = $&fullscale_ua"')

@@ -69,7 +69,7 @@ module tb_reset;
     end
 
     $display("sampled %0d times", samples);
-    $display("unknown outputs = %0d", unknown);
+    $display("unknown_outputs = %0d", unknown);
     $finish;
   end
 

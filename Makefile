@@ -1,0 +1,82 @@
+# ==============================================================================
+# Makefile  TIDAL build, netlists and tests
+# ==============================================================================
+
+BUILD  := build
+VENV   := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+
+.PHONY: all rtl netlists test logic reset venv clean
+
+all: rtl netlists
+
+# ------------------------------------------------------------------------------
+# Calibration logic for d_cosim
+# ------------------------------------------------------------------------------
+RTL := rtl/tidal_cal.sv rtl/tidal_cosim.sv
+
+rtl: $(BUILD)/tidal_cosim.vvp
+
+$(BUILD)/tidal_cosim.vvp: $(RTL) | $(BUILD)
+	iverilog -g2012 -o $@ -s tidal_cosim $(RTL)
+
+# ------------------------------------------------------------------------------
+# Leaf netlists
+# ------------------------------------------------------------------------------
+CELLS    := tidal_bias tidal_array tidal_trim tidal_switch tidal_memory tidal_comparator
+NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
+XSCHEM   ?= xschem
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+# top_is_subckt wraps the top level in .subckt and takes the port order from
+# the symbol beside the schematic. spiceprefix keeps the X of kit instances.
+XSCHEM_SETUP := set undo_type memory; set top_is_subckt 1; set lvs_netlist 0; set spiceprefix 1
+
+netlists: $(NETLISTS)
+
+# xschem wants ~/.xschem to exist and misbehaves when several copies run at
+# once, so the netlists are written one at a time. A missing symbol or a pin
+# that differs from the symbol still leaves a netlist, but exits with 10.
+.NOTPARALLEL: netlists
+
+$(BUILD)/cells/%.spice: cells/%.sch cells/%.sym | $(BUILD)/cells
+	@mkdir -p "$$HOME/.xschem"; rm -f $@
+	$(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_SETUP)' \
+	    -o $(BUILD)/cells -N $*.spice $< > $@.log 2>&1 || { status=$$?; cat $@.log; rm -f $@; echo "xschem exit $$status on $<"; exit 1; }
+	@grep -q "^\.subckt $* " $@ || { cat $@.log; rm -f $@; echo "no .subckt $* in $@"; exit 1; }
+
+$(BUILD)/cells:
+	mkdir -p $@
+
+# ------------------------------------------------------------------------------
+# Logic testbenches
+# ------------------------------------------------------------------------------
+$(BUILD)/tb_%.vvp: rtl/tidal_cal.sv tests/rtl/tb_%.sv | $(BUILD)
+	iverilog -g2012 -o $@ -s tb_$* $^
+
+# vvp exits 0 whatever the bench found, so the log decides.
+logic: $(BUILD)/tb_tidal_cal.vvp
+	vvp -n $< | tee $(BUILD)/logic.log
+	@grep -q "^logic failures = 0$$" $(BUILD)/logic.log
+
+reset: $(BUILD)/tb_reset.vvp
+	@vvp -n $< | tee $(BUILD)/reset.log | grep -v "finish called"
+	@grep -q "^unknown_outputs = [0-9]*$$" $(BUILD)/reset.log
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+venv: $(PYTHON)
+
+$(PYTHON): | $(BUILD)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet numpy pytest
+
+test: logic $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+$(BUILD):
+	mkdir -p $@
+
+clean:
+	rm -rf $(BUILD)
