@@ -1,0 +1,170 @@
+===================
+TIDAL design review
+===================
+
+1 Method
+========
+
+The plan was reviewed before any design work by reviewers who had no part in it
+and who received only the specification, the locked limits and the plan. They
+worked concrete cases through it by hand (headroom, range, stability and start-up
+at the worst corner, the logic's sequences and the CPU time of the longest run),
+recomputed its budgets, and reported only faults that they could show with a
+failing case. Nothing was simulated during the review.
+
+2 Findings
+==========
+
+Each finding keeps its review number, and its fix was taken into the plan. The
+findings and the tests that cover them are listed in the following table. An entry
+marked open names what must still be built or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - DR1
+     - The StrongARM input pair, sized for a 5 mV offset, kicks 9 to 15 fC into the
+       floating compare node while its other input sits on the stiff vcmp line. The
+       node drops 40 to 70 mV, which is 0.4 to 0.7 LSB of the same sign in every cell.
+     - high
+     - The second input is a replica node of equal capacitance, preset by a matched
+       switch and released on the same edge, so the kickback is common mode. The
+       residue has a budget line of 0.05 LSB.
+     - Compare-path bench with both node loads, which bisects an injected current to
+       find the net threshold (row compare_threshold). Whole bench, row dnl_trim.
+   * - DR2
+     - The first reference sample starts from an empty memory with its gate at 0 V.
+       After 4 us the stored current is 5 to 12 % low, cell 0 clears every trim bit
+       and the step from code 63 to 64 misses by about 4 LSB.
+     - high
+     - The LSB array and the extra source feed the diode-connected memory for the
+       whole settle step, so the first sample starts from a settled gate.
+     - Whole bench from a supply ramp, so the memory starts empty (row dnl_trim,
+       which includes the code 64 transition), 0.10 to 0.24 LSB at every corner in
+       the valid runs. Open: one ss_cold run and two ff_hot runs of five are voided
+       by the co-simulation (signoff/pending).
+   * - DR3
+     - An extra source of 1.125 LSB cannot be made of identical units. With a plain
+       unit the search residual is one-sided, quantisation grows to 0.25 LSB and the
+       DNL budget to 0.57 LSB.
+     - medium
+     - Four units in series-parallel give one unit of current at four times the gate
+       area, plus a half trim step of 1.25 nA, placed in the centre rows. Its
+       mismatch line is 0.04 LSB.
+     - Array bench, which prints reference_lsb (64.125 nominal) and extra_lsb.
+   * - DR4
+     - Reset release started calibration and the code reached the cells only after
+       cal_done, so no untrimmed interval existed and dnl_raw could not be measured.
+     - medium
+     - A separate cal_start input starts calibration. After reset the code drives
+       the cells at trim code 16.
+     - Whole bench, row dnl_raw, from the untrimmed pattern after a second reset with
+       cal_start low.
+   * - DR5
+     - One inverting driver on each logic output turns reset trim code 10000 into
+       01111 and opens the sample switch while sampling. The search runs the wrong
+       way and every transition ends about 4 LSB off.
+     - high
+     - Every control is active high at the core's ports, and each logic output
+       enters through a non-inverting driver of two inverters.
+     - Whole bench, rows function_tt, function and dnl_trim. Open: the logic bench
+       around the real-number model, which is not built yet.
+   * - DR6
+     - Strobe and decision on the same rising edge make each bit use the previous
+       decision, because q settles after the flops sample. A needed trim of
+       5.125 LSB ends at code 24 instead of 20 (DNL of +1 LSB).
+     - high
+     - The strobe rises on a rising edge, and q is read, the trim updated and the
+       presets closed on the following falling edge.
+     - RTL testbench tests/rtl/tb_tidal_cal.sv, which checks the schedule every half
+       cycle against a comparator model whose q arrives late. Whole bench.
+   * - DR7
+     - The CPU budget left out the real device count, the extracted array and the
+       reruns of planted faults. A whole run then costs about 25 CPU minutes and CI
+       exceeds its 120-minute limit.
+     - high
+     - The logic supplies the static trim bits in both polarities, no free-running
+       clock enters the transistors, planted faults aim only at short benches, and
+       one whole run is budgeted at 8 CPU minutes. Merged extraction of the array is
+       the fallback.
+     - .ci/run prints the wall and CPU time of every CI run, and the README records
+       them with the CPU time of a whole run. Open: the array layout does not exist
+       yet.
+   * - DR8
+     - At typical without mismatch all 15 cells are alike and bit 0 is decided on
+       64.25 against 64.125 LSB. A compare-path threshold error of 0.15 LSB flips
+       every cell together, and a model without it is off by 3.75 LSB at code 960.
+     - high
+     - The model's search uses the net threshold of the compare path, found at each
+       corner and sample by bisecting an injected current to 0.02 LSB.
+     - Compare-path bench (row compare_threshold). Open: the real-number model and
+       row model_match.
+   * - DR9
+     - The DNL budget had no line for the trim carry step, frozen noise or preset
+       release. Added linearly the errors reached 0.62 to 0.74 LSB.
+     - medium
+     - Systematic lines add linearly and random ones as a root sum of squares at
+       3 sigma. Trim unit sigma is held to 2 % (carry step 0.08 LSB). The total is
+       0.44 LSB.
+     - Array bench, which prints carry_error_lsb (-0.12 to +0.14 LSB at ss_cold for
+       cell 0, and carry_worst_lsb down to -0.24 LSB over all cells, more than the
+       0.08 LSB line). Open: the noise estimate from
+       .noise.
+   * - DR10
+     - An output resistance of 1.2 GOhm a cell gives 0.93 LSB over 0.7 V of output,
+       with no margin against the 1 LSB compliance limit at corners.
+     - medium
+     - Each MSB cell is at least 3 GOhm and the array at least 180 MOhm (0.39 LSB).
+     - Compliance bench at ss_cold, row compliance.
+   * - DR11
+     - With cal_start tied to rst_n, calibration can begin while vbp is still moving
+       up from vdd through about 80 pF of unit gates. A 1 % change between sample and
+       decision is 0.64 LSB, and that trim is kept.
+     - high
+     - Settle is 80 cycles (381 in all), the bias has a start-up boost, and the
+       datasheet gives the minimum time from a valid supply to the release of rst_n.
+     - Whole bench from a supply ramp, with rst_n and cal_start released together at
+       that minimum time (rows cal_cycles and dnl_trim). Open: the voided ss_cold and
+       ff_hot runs (signoff/pending).
+   * - DR12
+     - The presets stayed closed while the memory sampled for cells 1 to 14, so the
+       diode-connected memory was tied to vcmp. It passes at typical without
+       mismatch, but 2 mV of replica mismatch gives up to 0.77 LSB.
+     - high
+     - The presets close for half a cycle after hold and after each decision except
+       the last, and never while the memory samples.
+     - RTL testbench tests/rtl/tb_tidal_cal.sv, which asserts that sample and preset
+       are never high together, and that strobe and preset are never high together.
+       Whole bench under mismatch at every corner (row dnl_trim), with the voided
+       runs of signoff/pending.
+
+3 Later reading
+===============
+
+A later reading of the plan found two cases, which match DR11 and DR12. What was
+done for each is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Action
+   * - Power-on calibration starts before the bias settles (DR11)
+     - The settle step is 80 cycles, so calibration takes 381 cycles. The whole
+       bench runs from a supply ramp and releases rst_n and cal_start together at
+       the minimum reset time. A start-up boost in the bias pulls vbp down at power-up.
+       At typical vbp settles within 0.1 mV about 10 us after the supply. At ss_cold
+       the whole bench, released 10 us after the supply, trims every transition to
+       0.20 to 0.24 LSB in four valid runs of five; the settling of vbp there was
+       not measured on its own.
+   * - Presets closed while the memory samples (DR12)
+     - The logic closes the presets only after hold and after each decision but the
+       last. The RTL testbench asserts that sample and preset are never active
+       together.

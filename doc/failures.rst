@@ -1,0 +1,107 @@
+=====================
+TIDAL design failures
+=====================
+
+1 Scope
+=======
+
+The failures below were met while the design was built. Each figure comes from an
+ngspice run of the schematic at typical, unless the entry names another corner.
+
+2 Cascode bias at ss_cold
+=========================
+
+:Symptom: vbc sat at 0.07 V at ss_cold, which left no room for the unit cascode.
+:Cause: The cascode-bias diode was sized at W = 0.5 um, L = 8 um.
+:Fix: The diode is now W = 0.5 um, L = 2 um, and the MSB cascodes are widened to
+      W = 4 um, L = 0.5 um. The unit Vsd is about 0.25 V at every corner.
+
+3 Memory cascode bias
+=====================
+
+:Symptom: The memory drain sat below its Vdsat of about 0.3 V.
+:Cause: The memory cascode was biased from a single L = 8 um diode.
+:Fix: A stacked L = 40 um diode now biases it, and the drain sits near 0.5 V.
+
+4 Power-up of vbp
+=================
+
+:Symptom: In the 2.5 us after the supply ramp ngspice took about 1,150 time points
+          with some 35 Newton iterations each, and a 60 us start-up cost
+          206 CPU seconds.
+:Cause: At power-up vbp tracked vdd through about 80 pF of unit gates, and the unit
+        drains floated.
+:Fix: The vbp diode branch now carries 4 uA (400 units), and a start-up boost pulls
+      vbp down at power-up. The boost is a detector of twelve units against a 62 nA
+      sink, an inverter and a weak NMOS pull-down on vbp. The same 60 us now takes
+      20 CPU seconds, and vbp settles within 0.1 mV about 10 us after the supply.
+
+5 Ripple on the measured output current
+=======================================
+
+:Symptom: The trimmed transfer, read as the current in the zero-volt source in
+          series with the bridge, showed a 1 MHz ripple of up to 1 uA.
+:Cause: Trapezoidal integration rang on the capacitor current at large time steps.
+        The ripple was not in the circuit.
+:Fix: The bench reads the settled bridge voltage instead.
+
+6 Wide co-simulation port
+=========================
+
+:Symptom: Found by reading before the first whole run: the wrapper had one output
+          port of 191 bits and the top level had bracketed nets on its A lines.
+:Cause: Icarus passes at most 32 bits of a port through d_cosim, and a bracketed
+        net on an A line stops the ngspice parser.
+:Fix: The wrapper has six output ports of at most 32 bits each, and every net
+      on an A line is named with underscores.
+
+7 Analog clock edges
+====================
+
+:Symptom: With the clock fed as an analog pulse through 1 kOhm, the whole bench
+          took about 2.3 CPU seconds per simulated microsecond (65 us in
+          150 CPU seconds), which puts a whole run near 24 CPU minutes.
+:Cause: Every clock edge is a breakpoint, after which ngspice restarts from a
+        step of a fraction of a nanosecond, about 20 time points an edge.
+:Fix: clk reaches only the co-simulated logic, so the top level takes it as a
+      digital net and the bench drives it from a digital oscillator (d_osc,
+      1 ns edges). The run fell to about 0.8 CPU seconds per simulated us.
+
+8 No operating point at ss_cold
+===============================
+
+:Symptom: At ss_cold the bias block, and with it every bench, found no operating
+          point, even with all sources at 0 V.
+:Cause: The sink of the start-up detector was a stack of two NMOS of
+        W = 0.42 um, L = 20 um, whose body node left the matrix singular at
+        that corner.
+:Fix: The stack is W = 0.5 um, L = 20 um, and the detector has twelve units to
+      keep its ratio near two.
+
+9 Full-scale spread under mismatch
+==================================
+
+:Symptom: Five mismatch samples at typical gave a full scale of 9.71 to
+          10.45 uA, below the 9.92 uA of the function_tt row in one sample.
+:Cause: The NMOS mirror from iref to the vbp branch was W = 1 um, L = 4 um,
+        whose mismatch alone is about 3 % of the ratio.
+:Fix: The mirror devices are W = 2 um, L = 20 um, for a ratio sigma near 0.7 %.
+
+10 Time reversal in the co-simulation
+=====================================
+
+:Symptom: ngspice printed "time reversal in Icarus Shim VPI", which voids the run,
+          in every sample with a 1 us maximum step and in one of five with 100 ns.
+:Cause: Icarus cannot undo a time step, and ngspice rejected steps that ended
+        at a clock edge after the logic had advanced to it.
+:Fix: The maximum step is 100 ns and a time point gets up to 100 Newton
+      iterations (itl4) before it is rejected.
+
+11 Metastable output latch in an operating point
+================================================
+
+:Symptom: A power bench that starts from the operating point read about 53 uW.
+:Cause: The operating point leaves the comparator's SR output latch midway, and a
+        noiseless transient never resolves it, so it draws about 12.6 uA.
+:Fix: The power bench sends one strobe, as the last decision of a calibration
+      does, before it averages the supply current.
