@@ -91,11 +91,17 @@ ngspice run of the schematic at typical, unless the entry names another corner.
 =====================================
 
 :Symptom: ngspice printed "time reversal in Icarus Shim VPI", which voids the run,
-          in every sample with a 1 us maximum step and in one of five with 100 ns.
-:Cause: Icarus cannot undo a time step, and ngspice rejected steps that ended
-        at a clock edge after the logic had advanced to it.
-:Fix: The maximum step is 100 ns and a time point gets up to 100 Newton
-      iterations (itl4) before it is rejected.
+          in every sample with a 1 us maximum step, and with a 100 ns step in one
+          of five tt samples. With a 100 ns step and itl4 = 100 it still voids
+          ss_cold sample 5 and ff_hot samples 2 and 4. The runs are repeatable, and
+          the figures in the voided logs lie with those of the valid runs.
+:Cause: Icarus cannot undo a time step, and ngspice rejects a step that ended at
+        a clock edge after the logic had advanced to it.
+:Tried: A 1 us step with trtol 7 (three to eighteen voids a run), trtol 3, the
+        gear method with a 200 ns step (eleven), and a 100 ns step with the default
+        trtol, then with itl4 = 100 (the present deck).
+:State: Open. The function, cal_cycles and dnl_trim rows stand in signoff/pending
+        with the figures of the valid runs.
 
 11 Metastable output latch in an operating point
 ================================================

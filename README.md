@@ -39,27 +39,34 @@ iref --> tidal_bias --> vbp, vbc
 
 ## 3 Results
 
-The results are listed in the following table. Limits are the specification's, as locked in signoff/tidal.limits.toml, except compare_threshold, which is the project's own row. Every figure comes from the schematic (xschem netlists with junction areas and estimated wire loads), simulated by `signoff sim signoff/tidal.toml BENCH --corner CORNER` on the netlists of this commit, and is given as the range over the fixed-seed mismatch samples of that run. Rows marked open stand in signoff/pending with their reason.
+The results are listed in the following table. Limits are the specification's, as locked in signoff/tidal.limits.toml, except compare_threshold, which is the project's own row. Every figure comes from the schematic (xschem netlists with junction areas and estimated wire loads) in the `signoff run signoff/tidal.toml` of `.ci/run` on a clean clone of this design, and is given as the range over the fixed-seed mismatch samples of that run. Rows marked open stand in signoff/pending with their reason.
 
-| Row               | Limit                    | tt                   | ss_cold              | ff_hot               | Run, samples     | State   |
+| Row               | Limit                    | tt                   | ss_cold              | ff_hot               | Bench, samples   | State   |
 |-------------------|--------------------------|----------------------|----------------------|----------------------|------------------|---------|
 | function_tt       | 9.92 to 10.54 uA         | 10.08 to 10.23       |                      |                      | whole, 5         | met     |
 | function          | 9.72 to 10.74 uA         | 10.08 to 10.23       | 10.03 to 10.18 (4)   | 10.21 to 10.29 (3)   | whole, 5         | open    |
 | cal_cycles        | at most 400 cycles       | 383.76               | 383.76 (4)           | 383.76 (3)           | whole, 5         | open    |
 | dnl_trim          | at most 0.5 LSB          | 0.13 to 0.23         | 0.20 to 0.24 (4)     | 0.15 to 0.19 (3)     | whole, 5         | open    |
-| dnl_raw           | reported (stretch)       | 0.45 to 0.96         | 0.48 to 1.03 (4)     | 0.38 to 0.44 (3)     | whole, 5         | open    |
-| trim_spare        | at least 1.0 LSB         | see CI               | 2.30 to 3.54         | see CI               | array, 30        | met     |
+| dnl_raw           | reported (stretch)       | 0.45 to 0.96         | 0.48 to 1.03 (4)     | 0.38 to 0.44 (3)     | whole, 5         | reported |
+| trim_spare        | at least 1.0 LSB         | 2.39 to 3.59         | 2.30 to 3.54         | 2.51 to 3.62         | array, 30        | met     |
 | compliance        | at most 1.0 LSB          |                      | 0.013                |                      | compliance, 1    | met     |
 | settle            | at most 10 us            | 2.01                 | 2.01                 | 2.01                 | settle, 1        | met     |
 | power             | at most 50 uW            | 30.4                 |                      |                      | power, 1         | met     |
 | memory_pm         | at least 60 deg          | 89.8                 | 88.4                 | 90.0                 | memory, 1        | met     |
-| compare_threshold | -0.17 to +0.17 LSB       | +0.04 to +0.06 (2)   | +0.07 to +0.09       | -0.01 to +0.01 (2)   | compare, 5       | met     |
+| compare_threshold | -0.17 to +0.17 LSB       | +0.02 to +0.05       |                      |                      | compare, 5       | met     |
 | logic_reset       | 0 unknown outputs        | 0                    |                      |                      | reset (Icarus)   | met     |
-| inl_trim, inl_raw, inl_trim_half, inl_drift, model_match | as locked | | | | model, match | open, not built |
+| inl_trim, model_match | as locked            |                      |                      |                      | model, match     | open, not built |
+| inl_raw, inl_trim_half, inl_drift | stretch  |                      |                      |                      | model            | not built |
 | logic_bench       | 0 failures               |                      |                      |                      | logic            | open, not built |
 | flow_drc, flow_antenna, setup_slow, hold_slow, setup_fast, hold_fast | as locked | | | | flow | open, not built |
 
-A number in parentheses is the count of valid runs where ngspice voided the others with "time reversal in Icarus Shim VPI" (entry 10 of doc/failures.rst). The settle, power, memory and compliance benches have no mismatch. The tt and ff_hot figures of settle, power, memory and compare come from an earlier run, before the bias mirror and the start-up detector took their present sizes. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+A number in parentheses is the count of valid runs of five. ngspice voided the others with "time reversal in Icarus Shim VPI" (entry 10 of doc/failures.rst), and the figures of the voided runs, read from their logs, lie in the same ranges. The settle, power, memory and compliance benches have no mismatch. The array bench also prints the reference at 64.11 to 64.16 LSB and the extra source at 1.11 to 1.16 LSB at ss_cold. The carry step of the trim DAC from code 15 to 16 errs by -0.12 to +0.14 LSB on cell 0 and by up to -0.24 LSB over all cells, which is more than its budget line of 0.08 LSB.
+
+The DNL at each MSB transition of the tt run, trimmed and untrimmed, is plotted below for the five mismatch samples. The plot is written by `python3 scripts/plot_dnl.py build/signoff/tidal.sim.whole/spec/whole/tt_sample_*/run.log --title ... --out doc/dnl_msb_tt.png` from the run logs of `signoff sim signoff/tidal.toml whole --corner tt`.
+
+![MSB-transition DNL at tt](doc/dnl_msb_tt.png)
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
 
 ## 4 Pins
 
@@ -109,7 +116,7 @@ The project needs the `signoff` command, a sign-off tool installed on the design
 
 ## 8 CPU time
 
-The whole CI run takes TBD min of wall time and TBD min of user+sys CPU time (`time bash .ci/run`). One whole-circuit run at tt took 6.4 CPU min when run alone (an earlier netlist with a 1 us step limit) and about 12 CPU min with fifteen runs sharing eight cores. The whole circuit contains 686 MOSFET instances (15 trim DACs of 19, 22 switch cells of 14, the array of 33, bias 19, memory 18 and comparator 23) and 6 MIM capacitors.
+The whole CI run took 20.7 min of wall time on eight cores and 158.7 min of user+sys CPU time (`time bash .ci/run`, clean clone, this design), so a two-core machine needs about 80 min. One whole-circuit run at tt took 6.4 CPU min when run alone (an earlier netlist with a 1 us step limit) and about 12 CPU min with fifteen runs sharing eight cores. The whole circuit contains 686 MOSFET instances (15 trim DACs of 19, 22 switch cells of 14, the array of 33, bias 19, memory 18 and comparator 23) and 6 MIM capacitors.
 
 ## 9 Repository layout
 
