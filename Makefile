@@ -6,7 +6,7 @@ BUILD  := build
 VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl netlists test logic reset venv clean
+.PHONY: all rtl netlists test logic reset venv crossings clean
 
 all: rtl netlists
 
@@ -77,6 +77,25 @@ test: logic $(PYTHON)
 
 $(BUILD):
 	mkdir -p $@
+
+# ------------------------------------------------------------------------------
+# Crossings, outside CI
+# ------------------------------------------------------------------------------
+# Each block's shortest bench at the ends of the ranges that the locked corners
+# do not combine. Every log is kept, and a bench that fails is listed at the end
+# without stopping the others.
+CROSSINGS        := ff_hot_low ss_cold_high ss_passive_low ff_passive_high
+CROSSING_BENCHES := startup array compliance settle power memory compare noise
+
+crossings: all $(PYTHON)
+	@mkdir -p $(BUILD)/crossings; rm -f $(BUILD)/crossings/failed
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    log=$(BUILD)/crossings/$$bench.$$corner.log; \
+	    PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/crossings.toml $$bench --corner $$corner > $$log 2>&1 \
+	        || echo "$$bench $$corner exit $$?" >> $(BUILD)/crossings/failed; \
+	    grep -E "^($$bench $$corner|row )" $$log || echo "$$bench $$corner: no figures, see $$log"; \
+	done; done
+	@if [ -s $(BUILD)/crossings/failed ]; then echo "failed runs:"; cat $(BUILD)/crossings/failed; fi
 
 clean:
 	rm -rf $(BUILD)

@@ -18,6 +18,7 @@ RESET2_RELEASE = RESET2 + 2.25
 RAW_START = RESET2_RELEASE + 2.0
 STOP = RAW_START + STEP * len(PATTERN) + 0.5
 EDGE = 0.005
+MAX_STEP = "500n"
 
 
 def pwl(points):
@@ -81,6 +82,11 @@ out("* " + "-" * 70)
 out("* The clock is a digital source because clk feeds only the co-simulated logic.")
 out("Vclock_rate clock_rate 0 1")
 out("Aclock clock_rate clk tidal_clock")
+out("")
+out("* Icarus cannot undo a time step, so every clock edge must be an analog time")
+out("* point. The corners of this triangle fall on each half microsecond.")
+out("Vgrid grid 0 PULSE(0 1 0 0.5u 0.5u 0.5u 2u)")
+out("Rgrid grid 0 1Meg")
 out(step_source("Vrst", "rst_n", [(RESET_RELEASE, "{vdd}"), (RESET2, "0"), (RESET2_RELEASE, "{vdd}")], "0"))
 out(step_source("Vcal", "cal_start", [(RESET_RELEASE, "{vdd}"), (CAL_START_LOW, "0")], "0"))
 out("")
@@ -101,10 +107,7 @@ out("")
 out(".control")
 out("set num_threads=1")
 out("save v(iout) v(cal_done) v(vdd)")
-out("* Icarus cannot undo a rejected step, so steps are kept short (100 ns) and a time")
-out("* point gets up to 100 Newton iterations before it is rejected.")
-out("option itl4=100")
-out(f"tran 20n {STOP}u 0 100n")
+out(f"tran 20n {STOP}u 0 {MAX_STEP}")
 out(f"meas tran t_done when v(cal_done)={{vdd/2}} rise=1")
 out(f"let cal_cycles = (t_done - {RESET_RELEASE}e-6) / 1e-6")
 out('echo "cal_cycles = $&cal_cycles"')

@@ -95,13 +95,22 @@ ngspice run of the schematic at typical, unless the entry names another corner.
           of five tt samples. With a 100 ns step and itl4 = 100 it still voids
           ss_cold sample 5 and ff_hot samples 2 and 4. The runs are repeatable, and
           the figures in the voided logs lie with those of the valid runs.
-:Cause: Icarus cannot undo a time step, and ngspice rejects a step that ended at
-        a clock edge after the logic had advanced to it.
+:Cause: clk reached the logic as a digital net, so its edges were not analog
+        time points. Icarus runs only after a step is accepted and changes its
+        outputs at an edge inside that step, and d_cosim then makes ngspice redo
+        the step up to the edge. When the redone step was rejected, ngspice
+        accepted a point before the edge, which Icarus had already passed. Every
+        void sat exactly on a clock edge (330.5, 313.0 and 399.5 us).
 :Tried: A 1 us step with trtol 7 (three to eighteen voids a run), trtol 3, the
         gear method with a 200 ns step (eleven), and a 100 ns step with the default
-        trtol, then with itl4 = 100 (the present deck).
-:State: Open. The function, cal_cycles and dnl_trim rows stand in signoff/pending
-        with the figures of the valid runs.
+        trtol, then with itl4 = 100. Each only made the void rarer.
+:Fix: The whole bench holds a triangle source (PULSE(0 1 0 0.5u 0.5u 0.5u 2u)
+      into 1 MOhm) whose corners fall on every clock edge, so each edge is a
+      breakpoint and no step ends past an edge that Icarus has taken. The error
+      stays visible, and signoff still voids any run that prints it. With the
+      breakpoints the step limit went from 100 ns back to 500 ns and itl4 to its
+      default. The three decks that had voided ran clean, and one run at tt
+      without mismatch took 2.6 CPU minutes.
 
 11 Metastable output latch in an operating point
 ================================================
