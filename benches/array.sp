@@ -49,13 +49,13 @@ Xsw_m11 vdd 0 vbc src_m11 meas_m11 0 0 hi 0 tidal_switch
 Xsw_m12 vdd 0 vbc src_m12 meas_m12 0 0 hi 0 tidal_switch
 Xsw_m13 vdd 0 vbc src_m13 meas_m13 0 0 hi 0 tidal_switch
 Xsw_m14 vdd 0 vbc src_m14 meas_m14 0 0 hi 0 tidal_switch
-Xsw_l0  vdd 0 vbc src_l0  meas_l0  0 0 hi 0 tidal_switch
-Xsw_l1  vdd 0 vbc src_l1  meas_l1  0 0 hi 0 tidal_switch
-Xsw_l2  vdd 0 vbc src_l2  meas_l2  0 0 hi 0 tidal_switch
-Xsw_l3  vdd 0 vbc src_l3  meas_l3  0 0 hi 0 tidal_switch
-Xsw_l4  vdd 0 vbc src_l4  meas_l4  0 0 hi 0 tidal_switch
-Xsw_l5  vdd 0 vbc src_l5  meas_l5  0 0 hi 0 tidal_switch
-Xsw_x   vdd 0 vbc src_x   meas_x   0 0 hi 0 tidal_switch
+Xsw_l0  vdd 0 vbc src_l0  meas_l0  0 0 hi 0 tidal_switch wc=0.95 lc=7.6
+Xsw_l1  vdd 0 vbc src_l1  meas_l1  0 0 hi 0 tidal_switch wc=1.05 lc=4.2
+Xsw_l2  vdd 0 vbc src_l2  meas_l2  0 0 hi 0 tidal_switch wc=1.05 lc=2.1
+Xsw_l3  vdd 0 vbc src_l3  meas_l3  0 0 hi 0 tidal_switch wc=1.25 lc=1.25
+Xsw_l4  vdd 0 vbc src_l4  meas_l4  0 0 hi 0 tidal_switch wc=1.6 lc=0.8
+Xsw_l5  vdd 0 vbc src_l5  meas_l5  0 0 hi 0 tidal_switch wc=2.4 lc=0.6
+Xsw_x   vdd 0 vbc src_x   meas_x   0 0 hi 0 tidal_switch wc=1 lc=7.1
 
 * compare node level, as the memory holds it while sampling
 Vmeas_m0  meas_m0  0 {0.53*vdd}
@@ -85,6 +85,7 @@ Vmeas_x   meas_x   0 {0.53*vdd}
 * controls, trim code 0
 * ----------------------------------------------------------------------
 Vhi  hi  0 {vdd}
+Iprobe 0 vbp dc 0 ac 1
 Vt0  t0  0 0
 Vtb0 tb0 0 {vdd}
 Vt1  t1  0 0
@@ -103,39 +104,80 @@ set num_threads=1
 let high = 0
 let main = vector(15)
 let code15 = vector(15)
+let bit = vector(6)
 let lsb_array = 0
 let reference = 0
 let lsb = 0
+let unit_main = 0
+let drain_main = 0
+let drain_offset = 0
 let extra_lsb = 0
 let reference_lsb = 0
+let weight_main_pct = 0
 let cell_main = 0
 let cell_range = 0
+let range_sum = 0
+let trim_step_lsb = 0
 let need = 0
 let spare = 100
 let trim_spare_lsb = 0
 let carry = 0
 let carry_error_lsb = 0
 let carry_worst_lsb = 0
+let vbp_cap_pf = 0
 let k = 0
 let b = 0
 
 * ----------------------------------------------------------------------
-* trim code 0: mains and reference
+* trim code 0: mains, binary bits and reference
 * ----------------------------------------------------------------------
 op
 let high = v(vdd)
-let lsb_array = i(Vmeas_l0) + i(Vmeas_l1) + i(Vmeas_l2) + i(Vmeas_l3) + i(Vmeas_l4) + i(Vmeas_l5)
+let k = 0
+while k < 15
+  let main[k] = i(Vmeas_m$&k)
+  let unit_main = unit_main + main[k] / 900
+  let drain_main = drain_main + v(src_m$&k) / 15
+  let k = k + 1
+end
+let b = 0
+while b < 6
+  let bit[b] = i(Vmeas_l$&b)
+  let lsb_array = lsb_array + bit[b]
+  let b = b + 1
+end
 let reference = lsb_array + i(Vmeas_x)
 let lsb = lsb_array / 63
 let extra_lsb = i(Vmeas_x) / lsb
 let reference_lsb = reference / lsb
 echo "reference_lsb = $&reference_lsb"
 echo "extra_lsb = $&extra_lsb"
-let k = 0
-while k < 15
-  let main[k] = i(Vmeas_m$&k)
-  let k = k + 1
+
+* Each binary bit against its ideal weight in units of the mains' mean
+* unit, and the mains' mean unit against the binary array's mean unit.
+let b = 0
+while b < 6
+  let drain_offset = 1000 * (v(src_l$&b) - drain_main)
+  echo "bit $&b drain_offset_mv $&drain_offset"
+  let b = b + 1
 end
+let weight_b0_pct = 100 * (bit[0] / unit_main - 1)
+let weight_b1_pct = 100 * (bit[1] / (2 * unit_main) - 1)
+let weight_b2_pct = 100 * (bit[2] / (4 * unit_main) - 1)
+let weight_b3_pct = 100 * (bit[3] / (8 * unit_main) - 1)
+let weight_b4_pct = 100 * (bit[4] / (16 * unit_main) - 1)
+let weight_b5_pct = 100 * (bit[5] / (32 * unit_main) - 1)
+echo "weight_b0_pct = $&weight_b0_pct"
+echo "weight_b1_pct = $&weight_b1_pct"
+echo "weight_b2_pct = $&weight_b2_pct"
+echo "weight_b3_pct = $&weight_b3_pct"
+echo "weight_b4_pct = $&weight_b4_pct"
+echo "weight_b5_pct = $&weight_b5_pct"
+let weight_main_pct = 100 * (unit_main / lsb - 1)
+let drain_offset = 1000 * (v(src_x) - drain_main)
+echo "weight_main_pct = $&weight_main_pct"
+echo "main drain_v $&drain_main"
+echo "extra drain_offset_mv $&drain_offset"
 
 * ----------------------------------------------------------------------
 * trim code 31: range of every cell
@@ -151,6 +193,7 @@ let k = 0
 while k < 15
   let cell_main = main[k]
   let cell_range = (i(Vmeas_m$&k) - cell_main) / lsb
+  let range_sum = range_sum + cell_range
   let need = reference_lsb - cell_main / lsb
   echo "cell $&k main_a $&cell_main need_lsb $&need range_lsb $&cell_range"
   if need < spare
@@ -162,7 +205,9 @@ while k < 15
   let k = k + 1
 end
 let trim_spare_lsb = spare
+let trim_step_lsb = range_sum / (15 * 31)
 echo "trim_spare_lsb = $&trim_spare_lsb"
+echo "trim_step_lsb = $&trim_step_lsb"
 
 * ----------------------------------------------------------------------
 * trim codes 15 and 16: carry step of every cell
@@ -198,5 +243,12 @@ while k < 15
 end
 echo "carry_error_lsb = $&carry_error_lsb"
 echo "carry_worst_lsb = $&carry_worst_lsb"
+
+* ----------------------------------------------------------------------
+* capacitance on vbp, from its admittance at 1 MHz
+* ----------------------------------------------------------------------
+ac lin 1 1Meg 1Meg
+let vbp_cap_pf = 1e12 * imag(1 / v(vbp)) / (2 * pi * 1e6)
+echo "vbp_cap_pf = $&vbp_cap_pf"
 .endc
 .end

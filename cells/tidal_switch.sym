@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @wc=4 @lc=0.5 @symname wc=@wc lc=@lc"
+template="name=x1 wc=4 lc=0.5"
 }
 V {}
 S {}
