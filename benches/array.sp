@@ -49,6 +49,7 @@ Xsw_m11 vdd 0 vbc src_m11 meas_m11 0 0 hi 0 tidal_switch
 Xsw_m12 vdd 0 vbc src_m12 meas_m12 0 0 hi 0 tidal_switch
 Xsw_m13 vdd 0 vbc src_m13 meas_m13 0 0 hi 0 tidal_switch
 Xsw_m14 vdd 0 vbc src_m14 meas_m14 0 0 hi 0 tidal_switch
+* binary and extra cascodes sized as in the core
 Xsw_l0  vdd 0 vbc src_l0  meas_l0  0 0 hi 0 tidal_switch wc=0.95 lc=7.6
 Xsw_l1  vdd 0 vbc src_l1  meas_l1  0 0 hi 0 tidal_switch wc=1.05 lc=4.2
 Xsw_l2  vdd 0 vbc src_l2  meas_l2  0 0 hi 0 tidal_switch wc=1.05 lc=2.1

@@ -61,7 +61,8 @@ Xsw_m12 vdd vss vbc src_m12 iout vss cal on_m_12 sel_m_12 tidal_switch
 Xsw_m13 vdd vss vbc src_m13 iout vss cal on_m_13 sel_m_13 tidal_switch
 Xsw_m14 vdd vss vbc src_m14 iout vss cal on_m_14 sel_m_14 tidal_switch
 
-* LSB steering, all to cal while the reference is sampled
+* LSB steering, all to cal while the reference is sampled. Each cascode
+* runs at the MSB current density, W/L scaled with the bit's weight.
 Xsw_l0 vdd vss vbc src_l0 iout vss cal on_l_0 sel_r tidal_switch wc=0.95 lc=7.6
 Xsw_l1 vdd vss vbc src_l1 iout vss cal on_l_1 sel_r tidal_switch wc=1.05 lc=4.2
 Xsw_l2 vdd vss vbc src_l2 iout vss cal on_l_2 sel_r tidal_switch wc=1.05 lc=2.1
@@ -69,7 +70,7 @@ Xsw_l3 vdd vss vbc src_l3 iout vss cal on_l_3 sel_r tidal_switch wc=1.25 lc=1.25
 Xsw_l4 vdd vss vbc src_l4 iout vss cal on_l_4 sel_r tidal_switch wc=1.6 lc=0.8
 Xsw_l5 vdd vss vbc src_l5 iout vss cal on_l_5 sel_r tidal_switch wc=2.4 lc=0.6
 
-* extra source, never on the output
+* extra source, never on the output, cascode sized for 11.25 nA
 Xsw_x  vdd vss vbc src_x  vss  vss cal vss    sel_r tidal_switch wc=1 lc=7.1
 
 * current memory and comparator
