@@ -82,11 +82,13 @@ Vmeas_l4  meas_l4  0 {0.53*vdd}
 Vmeas_l5  meas_l5  0 {0.53*vdd}
 Vmeas_x   meas_x   0 {0.53*vdd}
 
+* gate load probe, idle in the operating points
+Iprobe 0 vbp dc 0 ac 1
+
 * ----------------------------------------------------------------------
 * controls, trim code 0
 * ----------------------------------------------------------------------
 Vhi  hi  0 {vdd}
-Iprobe 0 vbp dc 0 ac 1
 Vt0  t0  0 0
 Vtb0 tb0 0 {vdd}
 Vt1  t1  0 0

@@ -25,7 +25,7 @@ current put the unit sigma near 0.6 %, so the carry from code 15 to 16 stays
 near 0.05 LSB at 3 sigma. L stays at 20 um because the kit's models end at
 L = 20.2 um, and W/L stays at the array unit's so the trim tracks the mains.
 In the kit's models a stack of four carries 1 to 6 % more than a quarter of
-one unit, so the step is 0.253 to 0.265 LSB over the corners.} 160 -260 0 0 0.3 0.3 {layer=11}
+one unit, so the step is 0.253 to 0.265 LSB over the corners.} 160 560 0 0 0.3 0.3 {layer=11}
 T {bit 0, a quarter unit: mult 1} 160 0 0 0 0.3 0.3 {layer=11}
 C {sky130_fd_pr/pfet_01v8.sym} 260 450 0 0 {name=MS0A model=pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
 N 280 480 380 480 {lab=n0a}
