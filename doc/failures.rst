@@ -109,8 +109,9 @@ ngspice run of the schematic at typical, unless the entry names another corner.
       breakpoint and no step ends past an edge that Icarus has taken. The error
       stays visible, and signoff still voids any run that prints it. With the
       breakpoints the step limit went from 100 ns back to 500 ns and itl4 to its
-      default. The three decks that had voided ran clean, and one run at tt
-      without mismatch took 2.6 CPU minutes.
+      default. The first cut then ran all five samples at ss_cold and at ff_hot
+      with no void (signoff sim, whole bench), and one run at tt without
+      mismatch took 2.6 CPU minutes.
 
 11 Metastable output latch in an operating point
 ================================================
@@ -120,3 +121,50 @@ ngspice run of the schematic at typical, unless the entry names another corner.
         noiseless transient never resolves it, so it draws about 12.6 uA.
 :Fix: The power bench sends one strobe, as the last decision of a calibration
       does, before it averages the supply current.
+
+12 Trim unit length
+===================
+
+:Symptom: Trim units of a larger W and L at the array unit's W/L, with mult for
+          the weight, would have needed L = 60 to 80 um to bring the carry step
+          of the trim DAC within 0.08 LSB at 3 sigma.
+:Cause: The kit's pfet_01v8 models end at L = 20.2 um.
+:Fix: Every trim bit is a stack of four array units in series, weighted by mult
+      (1, 2, 4, 8 and 16). That is 16 unit areas per unit of current, about
+      0.6 % unit sigma. The carry error from code 15 to 16 is now 0.017 to
+      0.019 LSB at 1 sigma (array bench, 30 samples at each corner), against
+      0.063 LSB before.
+
+13 Subcircuit parameters of the switch
+======================================
+
+:Symptom: ngspice stopped with "Mismatch: 0 formal but 1 actual params" on a
+          tidal_switch instance that set its cascode size.
+:Cause: xschem, writing a cell as its own top level, leaves the symbol
+        template's parameters off the .subckt line.
+:Fix: The symbol's format carries @wc=4 and @lc=0.5 tokens, which print nothing
+      on instance lines and put the defaults on the .subckt line.
+
+14 Narrow binary cascodes
+=========================
+
+:Symptom: Binary cascodes scaled strictly by W/L (W 0.42 to 0.5 um) left the bit
+          drains 57 to 72 mV below the mains' at ss_cold, and the binary weights
+          still erred by about +0.4 %.
+:Cause: The kit's threshold rises steeply below a width of about 1 um.
+:Fix: Each cascode keeps the W/L of its weight at a width near 1 um or more. The
+      drains now sit within 11 mV of the mains' at every corner, and the weight
+      errors are below 0.1 % without mismatch.
+
+15 Stacked trim step
+====================
+
+:Symptom: The trim step is 0.253, 0.259 and 0.265 LSB at ss_cold, tt and ff_hot
+          (array bench, trim_step_lsb), not 0.25 LSB.
+:Cause: In the kit's models a stack of four units carries 1.2 to 6.3 % more than
+        a quarter of one unit.
+:Tried: Widths of 0.48 to 0.60 um for the stacked devices. The width bin below
+        0.55 um is steep and moves with the corner, so the stacked devices keep
+        the array unit's W = 0.5 um and track it over corners.
+:State: Accepted. The search residual grows by at most 0.008 LSB, the range is
+        7.85 to 8.2 LSB, and the carry error's mean moves by up to 0.015 LSB.
