@@ -1,19 +1,23 @@
-TIDAL memory: loop gain of the current memory while it samples
+TIDAL memory: sampling loop, switch resistance and compare node capacitance
 * ======================================================================
-* memory.sp  phase margin of the memory's sampling loop
+* memory.sp  memory loop, switches and compare node loads
 * ======================================================================
 
 .include $ROOT/spice/tidal_core.spice
 
 * ----------------------------------------------------------------------
-* supply, reference and bridge arm
+* supply, reference and bridge arms
 * ----------------------------------------------------------------------
-Vdd     vdd    0 {vdd}
-Vhi     hi     0 {vdd}
-Iref    0 iref 1u
-Rref    iref 0 100Meg
-Rbridge iout 0 50k
-Cbridge iout 0 5p
+Vdd       vdd       0 {vdd}
+Vhi       hi        0 {vdd}
+Iref      0 iref    1u
+Rref      iref 0    100Meg
+Iref_h    0 iref_h  1u
+Rref_h    iref_h 0  100Meg
+Rbridge   iout 0    50k
+Cbridge   iout 0    5p
+Rbridge_h iout_h 0  50k
+Cbridge_h iout_h 0  5p
 
 * ----------------------------------------------------------------------
 * core sampling the reference: LSB array and extra source to cal
@@ -37,14 +41,66 @@ Cq q 0 5f
 * test current into the compare node, which no port reaches
 Itest 0 xcore.cal dc 0 ac 1
 
+* ----------------------------------------------------------------------
+* second core in the hold state: cell 0 on cal, reference dumped
+* ----------------------------------------------------------------------
+Xhold vdd 0 iref_h iout_h
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi
++ 0 0 0 0 0 0
++ 0 0 preset_h 0 q_h
++ hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0
++ hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0
++ hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0
++ 0 hi hi hi hi 0 hi hi hi hi 0 hi hi hi hi 0 hi hi hi hi 0 hi hi hi hi
++ 0 hi hi hi hi 0 hi hi hi hi 0 hi hi hi hi 0 hi hi hi hi 0 hi hi hi hi
++ 0 hi hi hi hi 0 hi hi hi hi 0 hi hi hi hi 0 hi hi hi hi 0 hi hi hi hi
++ tidal_core
+Cq_h q_h 0 5f
+
+* Presets start closed for the switch resistance and open before the AC
+* runs. The held gate and both compare nodes get voltage sources at the
+* levels that the first operating point finds, because in the hold state
+* their DC level is set only by leakage. A source on a node grounds it for
+* AC, so each capacitance is the node's own with the other node held.
+Vpreset_h preset_drive 0 {vdd}
+Rpreset_h preset_drive preset_h 1k
+Vgate_h   xhold.xmemory.gate 0 dc 0.7
+Vcal_h    xhold.cal 0 dc 0.9 ac 0
+Vref_h    xhold.ref 0 dc 0.9 ac 0
+
 .control
 set num_threads=1
-save v(xcore.xmemory.gate)
-ac dec 20 1 1g
+save v(xcore.xmemory.gate) v(xhold.vcmp) i(Vcal_h) i(Vref_h)
 
 * ----------------------------------------------------------------------
-* loop gain from the closed-loop response
+* operating points: gate and vcmp, then the switches at zero drain bias
 * ----------------------------------------------------------------------
+op
+let level_gate = v(xcore.xmemory.gate)
+let level_cmp = v(xhold.vcmp)
+set level_gate = "$&level_gate"
+set level_cmp = "$&level_cmp"
+alter Vgate_h dc = $level_gate
+alter Vcal_h dc = $level_cmp
+alter Vref_h dc = $level_cmp
+op
+let ron_sample_kohm = 1e-3 / @m.xcore.xmemory.xsp.msky130_fd_pr__pfet_01v8_lvt[gds]
+let ron_preset_cal_kohm = 1e-3 / @m.xhold.xmemory.xpc.msky130_fd_pr__pfet_01v8_lvt[gds]
+let ron_preset_ref_kohm = 1e-3 / @m.xhold.xmemory.xpr.msky130_fd_pr__pfet_01v8_lvt[gds]
+let vcmp_v = v(xhold.vcmp)
+echo "ron_sample_kohm = $&ron_sample_kohm"
+echo "ron_preset_cal_kohm = $&ron_preset_cal_kohm"
+echo "ron_preset_ref_kohm = $&ron_preset_ref_kohm"
+echo "vcmp_v = $&vcmp_v"
+
+* ----------------------------------------------------------------------
+* loop gain from the closed-loop response, and the compare node
+* ----------------------------------------------------------------------
+alter Vpreset_h dc = 0
+alter @Vcal_h[acmag] = 1
+ac dec 20 1 1g
+
 * The memory's drain current over the test current is T = L/(1+L), and
 * T(f) = v(gate, f)/v(gate, 1 Hz), so the loop gain is L = T/(1-T).
 let closed = v(xcore.xmemory.gate) / v(xcore.xmemory.gate)[0]
@@ -62,5 +118,24 @@ let pm_deg = 180 + phase_at_ugf
 let ugf_khz = ugf / 1e3
 echo "pm_deg = $&pm_deg"
 echo "ugf_khz = $&ugf_khz"
+
+* capacitance at 100 kHz from the source current, C = Im(Y)/w
+let c_cal = -imag(i(Vcal_h)) / (2 * pi * frequency)
+meas ac c_cal_f find c_cal at=100k
+set c_cal_f = "$&c_cal_f"
+
+alter @Vcal_h[acmag] = 0
+alter @Vref_h[acmag] = 1
+ac lin 1 100k 100k
+let c_ref = -imag(i(Vref_h)) / (2 * pi * frequency)
+let c_ref_f = c_ref
+
+let c_cal_f = $c_cal_f
+let c_cal_ff = c_cal_f * 1e15
+let c_ref_ff = c_ref_f * 1e15
+let c_ratio = c_ref_f / c_cal_f
+echo "c_cal_ff = $&c_cal_ff"
+echo "c_ref_ff = $&c_ref_ff"
+echo "c_ratio = $&c_ratio"
 .endc
 .end

@@ -197,7 +197,7 @@ N 2200 150 2300 150 {lab=vss}
 C {devices/lab_pin.sym} 2300 150 0 1 {name=l79 sig_type=std_logic lab=vss}
 N 2200 120 2300 120 {lab=vss}
 C {devices/lab_pin.sym} 2300 120 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 230 0 0 {name=S1P model=pfet_01v8 W=0.84 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2180 230 0 0 {name=S1P model=pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
 N 2200 260 2300 260 {lab=sb}
 C {devices/lab_pin.sym} 2300 260 0 1 {name=l81 sig_type=std_logic lab=sb}
 N 2160 230 2120 230 {lab=strobe}
