@@ -17,24 +17,31 @@ CORE = ROOT / "spice" / "tidal_core.spice"
 # ------------------------------------------------------------------------------
 # Reference, search and timing
 # ------------------------------------------------------------------------------
-REFERENCE_LSB  = 64.125     # LSB array of 63 and extra source of 1.125
-RESOLUTION_LSB = 0.02
-SPANS_LSB      = (1.0, 4.0, 16.0)
+REFERENCE_LSB = 64.125      # LSB array of 63 and extra source of 1.125
+BRACKET_LSB   = 0.5         # either side of the predicted threshold
+HALVINGS      = 6           # 1 LSB / 2**6 = 0.016 LSB
+RESOLUTION    = 0.02
 
-EDGE_US        = 0.005
-SAMPLE_END_US  = 4.0        # sample switch opens
-SWAP_US        = 4.5        # reference to the dump, cell to cal, presets closed
-PRESET_END_US  = 5.0
-STROBE_US      = 7.0
-STROBE_END_US  = 7.5
-READ_US        = 7.45
-STOP_US        = 7.6
+# Trim codes of the five decisions: the search path of a cell that sits at
+# the threshold on its last bit, so three railed bits come before it.
+CODES         = (16, 24, 20, 18, 17)
+EXPECTED      = (0, 1, 1, 1)
 
-LOADED_NODES   = ("cal", "ref", "iout", "vbp", "vbc")
-ERROR          = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|"
-                            r"Timestep too small|no such vector|failed!", re.M)
-STEP           = re.compile(r"^step (\S+) (\S+) (\S+)\s*$", re.M)
-REFERENCE      = re.compile(r"^reference_a (\S+)\s*$", re.M)
+# Logic timing on a 1 MHz clock (us): sample opens on a rising edge, the
+# swap and every trim change fall on a falling edge.
+EDGE_US       = 0.005
+SAMPLE_END_US = 4.0
+SWAP_US       = 4.5
+BIT_START_US  = tuple(5.0 + 3.0 * bit for bit in range(5))
+STROBE_US     = tuple(start + 2.0 for start in BIT_START_US)
+READ_US       = tuple(strobe + 0.5 for strobe in STROBE_US)
+STOP_US       = READ_US[-1] + 0.1
+
+LOADED_NODES  = ("cal", "ref", "iout", "vbp", "vbc")
+ERROR         = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|"
+                           r"Timestep too small|no such vector|failed!", re.M)
+STEP          = re.compile(r"^step (.*)$", re.M)
+REFERENCE     = re.compile(r"^reference_a (\S+)\s*$", re.M)
 
 
 # ------------------------------------------------------------------------------
@@ -52,40 +59,50 @@ def wire_loads(core_text):
     return loads
 
 
-def pwl(name, high_from, high_to=None):
-    """A control through 1 kOhm, high from high_from (us) to high_to, or low then high."""
-    points = []
-    if high_from == 0:
-        points += ["0 {vdd}"]
-    else:
-        points += ["0 0", f"{high_from}u 0", f"{high_from + EDGE_US:.4f}u {{vdd}}"]
-    if high_to is not None:
-        points += [f"{high_to}u {{vdd}}", f"{high_to + EDGE_US:.4f}u 0"]
+def pwl(name, changes, start=0):
+    """A control through 1 kOhm from level start, toggling at each time (us) in changes."""
+    level = start
+    points = [f"0 {'{vdd}' if level else '0'}"]
+    for time in changes:
+        points.append(f"{time:.4f}u {'{vdd}' if level else '0'}")
+        level = 1 - level
+        points.append(f"{time + EDGE_US:.4f}u {'{vdd}' if level else '0'}")
     return [f"V{name} {name}_in 0 PWL({' '.join(points)})", f"R{name} {name}_in {name} 1k"]
 
 
+def trim_changes(bit):
+    """Toggle times of trim bit `bit` over the five decisions."""
+    starts = (0.0,) + READ_US[:-1]
+    levels = [(code >> bit) & 1 for code in CODES]
+    changes = [starts[k] for k in range(1, len(CODES)) if levels[k] != levels[k - 1]]
+    return levels[0], changes
+
+
 def decision(delta):
-    """Control lines of one decision with the cell at reference + delta (LSB)."""
-    return f"""let delta = {delta}
-let current = reference + delta * lsb
-alter Icell dc = $&current
-tran 5n {STOP_US}u 0 50n
-meas tran qlevel find v(q) at={READ_US}u
-let flag = 0
-if qlevel > supply / 2
-  let flag = 1
-end
-echo "step $&delta $&flag $&qlevel"
-destroy all
+    """Control lines of one five-decision run with the injected delta (LSB) in set variable delta."""
+    reads = "\n".join(f"meas tran qlevel{k} find v(q) at={time}u" for k, time in enumerate(READ_US))
+    flags = "\n".join(f"""if qlevel{k} > half
+  set flag{k} = 1
+else
+  set flag{k} = 0
+end""" for k in range(len(READ_US)))
+    last = len(READ_US) - 1
+    return f"""set delta = {delta}
+let current = $delta * $lsb
+alter Idelta dc = $&current
+tran 50n {STOP_US:.2f}u 0 100n
+{reads}
+meas tran icell avg i(Vprobe_cell) from={BIT_START_US[-1]}u to={STROBE_US[-1]}u
+meas tran iref avg i(Vprobe_ref) from={SAMPLE_END_US - 1}u to={SAMPLE_END_US}u
+let half = v(vdd)[0] / 2
+{flags}
+set flag = $flag{last}
+echo "step $delta $flag0 $flag1 $flag2 $flag3 $flag4 $&icell $&qlevel{last}"
 """
 
 
-def indent(text, spaces):
-    return "\n".join(" " * spaces + line if line else line for line in text.rstrip().split("\n"))
-
-
-def deck(header, netlist, loads, span):
-    mains = [f"src_m{k}" for k in range(14, 0, -1)] + ["0"]
+def deck(header, netlist, loads):
+    mains = [f"src_m{k}" for k in range(14, -1, -1)]
     array_ports = " ".join(mains + [f"src_l{k}" for k in range(5, -1, -1)] + ["src_x"])
     lines = [
         "TIDAL compare path: net threshold of memory and comparator",
@@ -93,83 +110,101 @@ def deck(header, netlist, loads, span):
         f".include {netlist}",
         ".options reltol=1e-4",
         "",
-        "Vdd  vdd  0 {vdd}",
-        "Vhi  hi   0 {vdd}",
-        "Iref 0 iref 1u",
-        "Rref iref 0 100Meg",
+        "Vdd     vdd  0 {vdd}",
+        "Iref    0 iref 1u",
+        "Rref    iref 0 100Meg",
         "Rbridge iout 0 50k",
         "Cbridge iout 0 5p",
         "",
         "Xbias vdd 0 iref vbp vbc vbnc vcmp tidal_bias",
         f"Xarray vdd vbp {array_ports} tidal_array",
+        "",
+        # Cell 0 with its trim DAC is the cell under test. The other trim
+        # DACs are left out: they are static, load only vbp, and triple the
+        # time of every run.
+        "Xtrim0 vdd vbp src_m0 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 tidal_trim",
+        "Xsw_m0 vdd 0 vbc src_m0 iout 0 cal_cell 0 sel_cell tidal_switch",
+        "Vprobe_cell cal_cell cal 0",
     ]
-    # Cell 0 of the array goes straight to ground, and its switch carries the
-    # ideal current instead, so cal keeps the loads of fifteen MSB switches.
-    # The trim DACs are left out: they are static, load only vbp, and triple
-    # the time of every iteration.
-    lines.append(f"Icell vdd src_cell dc {REFERENCE_LSB * 10e-9:.6e}")
-    lines.append("Xsw_m0 vdd 0 vbc src_cell iout 0 cal 0 sel_cell tidal_switch")
     for k in range(1, 15):
         lines.append(f"Xsw_m{k} vdd 0 vbc src_m{k} iout 0 cal 0 0 tidal_switch")
 
-    # The reference reaches cal through a 0 V probe, which measures it.
+    # The delta enters at the cell's source node, ahead of its cascode and
+    # switch, so the compare node can never rise above the cell's source.
+    lines += ["", "Idelta 0 src_m0 dc 0", ""]
+
     for k in range(6):
         lines.append(f"Xsw_l{k} vdd 0 vbc src_l{k} iout 0 cal_reference 0 sel_r tidal_switch")
     lines.append("Xsw_x vdd 0 vbc src_x 0 0 cal_reference 0 sel_r tidal_switch")
-    lines.append("Vprobe cal_reference cal 0")
+    lines.append("Vprobe_ref cal_reference cal 0")
 
     lines += [
+        "",
         "Xmemory vdd 0 cal ref vbnc vcmp sample preset tidal_memory",
         "Xcomparator vdd 0 cal ref strobe q tidal_comparator",
         "Cq q 0 5f",
     ]
     lines += [f"Cw_{node} {node} 0 {value}" for node, value in loads.items()]
+
+    # control lines
+    presets = [SWAP_US]
+    for read in READ_US[:-1]:
+        presets.append(read)
+    preset_changes = []
+    for time in presets:
+        preset_changes += [time, time + 0.5]
+    strobe_changes = []
+    for strobe in STROBE_US:
+        strobe_changes += [strobe, strobe + 0.5]
     lines += [""]
-    lines += pwl("sample", 0, SAMPLE_END_US)
-    lines += pwl("sel_r", 0, SWAP_US)
-    lines += pwl("sel_cell", SWAP_US)
-    lines += pwl("preset", SWAP_US, PRESET_END_US)
-    lines += pwl("strobe", STROBE_US, STROBE_END_US)
+    lines += pwl("sample", [SAMPLE_END_US], start=1)
+    lines += pwl("sel_r", [SWAP_US], start=1)
+    lines += pwl("sel_cell", [SWAP_US])
+    lines += pwl("preset", preset_changes)
+    lines += pwl("strobe", strobe_changes)
+    for bit in range(5):
+        start, changes = trim_changes(bit)
+        lines += pwl(f"t{bit}", changes, start=start)
+        lines += pwl(f"tb{bit}", changes, start=1 - start)
+
     lines += [
         "",
         ".control",
         "set num_threads=1",
-        "save v(q) v(vdd) i(Vprobe)",
-        "let supply = 0",
-        "let reference = 0",
-        "let lsb = 0",
-        "let delta = 0",
-        "let current = 0",
-        "let flag = 0",
-        "let low = 0",
-        "let high = 0",
-        "let low_flag = 0",
-        "let high_flag = 0",
-        "let middle = 0",
-        "let qlevel = 0",
-        "op",
-        "let supply = v(vdd)",
-        "let reference = i(Vprobe)",
-        f"let lsb = reference / {REFERENCE_LSB}",
-        'echo "reference_a $&reference"',
-        decision(-span),
-        "let low_flag = flag",
-        decision(span),
-        "let high_flag = flag",
-        f"let low = {-span}",
-        f"let high = {span}",
+        "save v(q) v(vdd) i(Vprobe_cell) i(Vprobe_ref)",
         "",
-        "* bisection, only where the end points differ",
-        "if low_flag = 0",
-        "  if high_flag = 1",
-        f"    while high - low > {RESOLUTION_LSB}",
-        "      let middle = (low + high) / 2",
-        indent(decision("middle"), 6),
-        "      if flag = 1",
-        "        let high = delta",
+        "* first run at zero delta: reference and the predicted threshold",
+        "set lsb = 0",
+        decision(0),
+        "let lsb_value = iref / " + f"{REFERENCE_LSB}",
+        "set lsb = \"$&lsb_value\"",
+        'echo "reference_a $&iref"',
+        "let predicted = (iref - icell) / lsb_value",
+        f"let low_value = predicted - {BRACKET_LSB}",
+        f"let high_value = predicted + {BRACKET_LSB}",
+        "set low = \"$&low_value\"",
+        "set high = \"$&high_value\"",
+        "destroy all",
+        "",
+        "* bracket, then bisection by count where the ends differ",
+        decision("$low"),
+        "set low_flag = $flag",
+        "destroy all",
+        decision("$high"),
+        "set high_flag = $flag",
+        "destroy all",
+        "if $low_flag = 0",
+        "  if $high_flag = 1",
+        f"    repeat {HALVINGS}",
+        "      let middle = ($low + $high) / 2",
+        "      set middle = \"$&middle\"",
+        indent(decision("$middle"), 6),
+        "      if $flag = 1",
+        "        set high = $middle",
         "      else",
-        "        let low = delta",
+        "        set low = $middle",
         "      end",
+        "      destroy all",
         "    end",
         "  end",
         "end",
@@ -179,35 +214,60 @@ def deck(header, netlist, loads, span):
     return "\n".join(lines) + "\n"
 
 
+def indent(text, spaces):
+    return "\n".join(" " * spaces + line if line else line for line in text.rstrip().split("\n"))
+
+
 # ------------------------------------------------------------------------------
 # Results
 # ------------------------------------------------------------------------------
 def read_log(text):
-    """Reference current (A) and the decisions [(delta, flag)] of one run."""
+    """Reference current (A) and the runs [(delta, flags, cell current)] of one deck."""
     if ERROR.search(text):
         raise ValueError(f"ngspice failed: {ERROR.search(text).group(0).strip()}")
     reference = REFERENCE.findall(text)
     if len(reference) != 1:
         raise ValueError("the run printed no reference current")
-    steps = []
-    for delta, flag, level in STEP.findall(text):
-        if flag not in ("0", "1") or not np.isfinite(float(level)):
-            raise ValueError(f"garbled decision: {delta} {flag} {level}")
-        steps.append((float(delta), int(flag)))
-    if len(steps) < 2:
-        raise ValueError("the run made fewer than two decisions")
-    return float(reference[0]), steps
+    reference = float(reference[0])
+    if not np.isfinite(reference) or reference <= 0:
+        raise ValueError(f"reference current {reference} is not positive")
+
+    runs = []
+    for line in STEP.findall(text):
+        fields = line.split()
+        if len(fields) != 3 + len(CODES) or any(flag not in ("0", "1") for flag in fields[1:1 + len(CODES)]):
+            raise ValueError(f"garbled run: {line}")
+        delta, cell, level = float(fields[0]), float(fields[-2]), float(fields[-1])
+        if not (np.isfinite(delta) and np.isfinite(cell) and np.isfinite(level)):
+            raise ValueError(f"garbled run: {line}")
+        runs.append((delta, tuple(int(flag) for flag in fields[1:1 + len(CODES)]), cell))
+    if len(runs) < 3:
+        raise ValueError("the deck made fewer than three runs")
+    return reference, runs
 
 
-def threshold(steps):
-    """Midpoint between the highest delta read as 0 and the lowest read as 1."""
-    below = [delta for delta, flag in steps if flag == 0]
-    above = [delta for delta, flag in steps if flag == 1]
+def threshold(runs, reference):
+    """Net threshold (LSB) of the last decision, from the closest runs on either side of the flip.
+
+    Returns None where no run flipped. The threshold is the cell current at
+    the flip less the reference, so it holds whatever the cell's own error.
+    """
+    below = [run for run in runs if run[1][-1] == 0]
+    above = [run for run in runs if run[1][-1] == 1]
     if not below or not above:
         return None
-    if max(below) >= min(above):
-        raise ValueError(f"decisions are not monotonic in delta: {sorted(steps)}")
-    return (max(below) + min(above)) / 2
+    low = max(below, key=lambda run: run[0])
+    high = min(above, key=lambda run: run[0])
+    if low[0] >= high[0]:
+        raise ValueError(f"decisions are not monotonic in delta: {low[0]} read 0, {high[0]} read 1")
+    lsb = reference / REFERENCE_LSB
+    if (high[0] - low[0]) > RESOLUTION:
+        raise ValueError(f"bracket {high[0] - low[0]:.4f} LSB is wider than {RESOLUTION} LSB")
+    for run in (low, high):
+        if run[1][:-1] != EXPECTED:
+            raise ValueError(f"earlier decisions {run[1][:-1]} at delta {run[0]:.4f} LSB, "
+                             f"expected {EXPECTED} for codes {CODES[:-1]}")
+    return ((low[2] + high[2]) / 2 - reference) / lsb
 
 
 def main():
@@ -221,29 +281,23 @@ def main():
 
     try:
         loads = wire_loads(CORE.read_text())
-        steps_total = 0
-        for span in SPANS_LSB:
-            path = folder / f"compare_span{span:g}.sp"
-            path.write_text(deck(header, netlist, loads, span))
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-            text = done.stdout + done.stderr
-            path.with_suffix(".log").write_text(text)
-            if done.returncode != 0:
-                raise ValueError(f"ngspice exited with {done.returncode}; see {path.with_suffix('.log')}")
-            reference, steps = read_log(text)
-            steps_total += len(steps)
-            found = threshold(steps)
-            if found is not None:
-                break
-            print(f"# no flip between -{span:g} and +{span:g} LSB")
-        else:
-            raise ValueError(f"the comparator never flipped between -{SPANS_LSB[-1]:g} and +{SPANS_LSB[-1]:g} LSB")
+        path = folder / "compare.sp"
+        path.write_text(deck(header, netlist, loads))
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        text = done.stdout + done.stderr
+        path.with_suffix(".log").write_text(text)
+        if done.returncode != 0:
+            raise ValueError(f"ngspice exited with {done.returncode}; see {path.with_suffix('.log')}")
+        reference, runs = read_log(text)
+        found = threshold(runs, reference)
+        if found is None:
+            raise ValueError(f"the last decision never flipped over {len(runs)} runs")
     except (OSError, ValueError) as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1
 
     print(f"threshold_lsb = {found:.4f}")
-    print(f"steps = {steps_total}")
+    print(f"runs = {len(runs)}")
     print(f"reference_na = {reference * 1e9:.4f}")
     return 0
 

@@ -16,61 +16,97 @@ CORE_LOADS = """
 .subckt tidal_core vdd vss cal ref
 Cw_iout iout vss 300f
 Cw_cal  cal  vss 30f
-Cw_ref  ref  vss 5f
+Cw_ref  ref  vss 30f
 .ends
 """
 
+# reference 641.25 nA, so one LSB is exactly 10 nA
+REFERENCE = 641.25e-9
 LOG = """
 Note: Compatibility modes selected: hs a
-reference_a 6.42906E-07
-step -1 0 1.9E-06
-step 1 1 1.79999
-step 0 0 -2.5E-06
-step 0.5 1 1.8
+step 0 0 1 1 1 0 6.4100E-07 1.2E-05
+reference_a 6.4125E-07
+step -0.475 0 1 1 0 0 6.3625E-07 -2.9E-05
+step 0.525 1 1 1 1 1 6.4625E-07 1.8
+step 0.025 0 1 1 1 0 6.4125E-07 -1.6E-05
+step 0.035 0 1 1 1 0 6.4135E-07 -1.6E-05
+step 0.045 0 1 1 1 1 6.4145E-07 1.79999
 """
+
+
+def run(delta, last, cell=None, earlier=(0, 1, 1, 1)):
+    """One run as read_log returns it; the cell current defaults to the reference plus delta."""
+    if cell is None:
+        cell = REFERENCE + delta * 10e-9
+    return (delta, tuple(earlier) + (last,), cell)
 
 
 # ----------------------------------------------------------------------------
 # Threshold from decisions
 # ----------------------------------------------------------------------------
-def test_threshold_is_the_midpoint_of_the_last_bracket():
-    assert compare.threshold([(0.1, 0), (0.3, 1)]) == pytest.approx(0.2)
-    assert compare.threshold([(-1, 0), (1, 1), (0, 0), (0.5, 1)]) == pytest.approx(0.25)
+def test_threshold_is_the_cell_current_at_the_flip_less_the_reference():
+    runs = [run(0.10, 0), run(0.11, 1)]
+    assert compare.threshold(runs, REFERENCE) == pytest.approx(0.105)
 
 
 def test_threshold_keeps_its_sign():
-    assert compare.threshold([(-0.3, 0), (-0.1, 1)]) == pytest.approx(-0.2)
+    runs = [run(-0.13, 0), run(-0.12, 1)]
+    assert compare.threshold(runs, REFERENCE) == pytest.approx(-0.125)
 
 
-def test_threshold_ignores_the_order_of_decisions():
-    steps = [(-1, 0), (1, 1), (0, 0), (0.5, 1), (0.25, 1)]
-    assert compare.threshold(steps) == compare.threshold(steps[::-1]) == pytest.approx(0.125)
+def test_threshold_uses_the_measured_cell_current_not_the_delta():
+    # The cell sits 0.3 LSB below the reference, so a delta of 0.3 LSB is a
+    # net threshold of zero.
+    runs = [run(0.295, 0, REFERENCE - 0.005e-8), run(0.305, 1, REFERENCE + 0.005e-8)]
+    assert compare.threshold(runs, REFERENCE) == pytest.approx(0.0)
+
+
+def test_threshold_takes_the_closest_runs_in_either_order():
+    runs = [run(-0.5, 0), run(0.5, 1), run(0.0, 0), run(0.25, 1), run(0.01, 1), run(0.005, 0)]
+    assert compare.threshold(runs, REFERENCE) == pytest.approx(0.0075)
+    assert compare.threshold(runs[::-1], REFERENCE) == pytest.approx(0.0075)
 
 
 def test_threshold_without_a_flip_is_none():
-    assert compare.threshold([(-1, 0), (1, 0)]) is None
-    assert compare.threshold([(-1, 1), (1, 1)]) is None
+    assert compare.threshold([run(-0.5, 0), run(0.5, 0)], REFERENCE) is None
+    assert compare.threshold([run(-0.5, 1), run(0.5, 1)], REFERENCE) is None
 
 
 def test_threshold_rejects_an_inverted_comparator():
     with pytest.raises(ValueError):
-        compare.threshold([(-1, 1), (1, 0)])
+        compare.threshold([run(-0.01, 1), run(0.01, 0)], REFERENCE)
+
+
+def test_threshold_rejects_a_wide_bracket():
+    with pytest.raises(ValueError):
+        compare.threshold([run(-0.05, 0), run(0.05, 1)], REFERENCE)
+
+
+@pytest.mark.parametrize("earlier", [(1, 1, 1, 1), (0, 0, 1, 1), (0, 1, 1, 0)])
+def test_threshold_rejects_wrong_earlier_decisions(earlier):
+    with pytest.raises(ValueError):
+        compare.threshold([run(0.10, 0, earlier=earlier), run(0.11, 1)], REFERENCE)
 
 
 # ----------------------------------------------------------------------------
 # Log reading
 # ----------------------------------------------------------------------------
-def test_log_gives_reference_and_steps():
-    reference, steps = compare.read_log(LOG)
-    assert reference == pytest.approx(642.906e-9)
-    assert steps == [(-1.0, 0), (1.0, 1), (0.0, 0), (0.5, 1)]
+def test_log_gives_reference_and_runs():
+    reference, runs = compare.read_log(LOG)
+    assert reference == pytest.approx(REFERENCE)
+    assert len(runs) == 6
+    assert runs[2] == (0.525, (1, 1, 1, 1, 1), pytest.approx(646.25e-9))
+    assert compare.threshold(runs, reference) == pytest.approx(0.015)
 
 
 @pytest.mark.parametrize("broken", [
-    LOG.replace("reference_a 6.42906E-07\n", ""),
-    LOG.replace("step 1 1 1.79999", "step 1 2 1.79999"),
-    LOG + "Error: measure qlevel failed!\n",
-    "reference_a 6.4E-07\nstep -1 0 0.0\n",
+    LOG.replace("reference_a 6.4125E-07\n", ""),
+    LOG.replace("reference_a 6.4125E-07", "reference_a -6.4125E-07"),
+    LOG.replace("step 0.525 1 1 1 1 1", "step 0.525 1 1 2 1 1"),
+    LOG.replace("step 0.525 1 1 1 1 1 6.4625E-07 1.8", "step 0.525 1 1 1 1 1 6.4625E-07"),
+    LOG.replace("6.4625E-07", "nan"),
+    LOG + "Error: measure qlevel4 failed!\n",
+    "reference_a 6.4E-07\nstep -1 0 1 1 1 0 6.4E-07 0.0\n",
     "",
 ])
 def test_missing_or_garbled_log_fails(broken):
@@ -82,13 +118,37 @@ def test_missing_or_garbled_log_fails(broken):
 # Deck
 # ----------------------------------------------------------------------------
 def test_wire_loads_come_from_the_core():
-    assert compare.wire_loads(CORE_LOADS) == {"iout": "300f", "cal": "30f", "ref": "5f"}
+    assert compare.wire_loads(CORE_LOADS) == {"iout": "300f", "cal": "30f", "ref": "30f"}
     with pytest.raises(ValueError):
-        compare.wire_loads(CORE_LOADS.replace("Cw_ref  ref  vss 5f\n", ""))
+        compare.wire_loads(CORE_LOADS.replace("Cw_ref  ref  vss 30f\n", ""))
 
 
-def test_deck_has_fifteen_msb_switches_on_cal_and_one_ideal_cell():
-    text = compare.deck("header.spice", "cells.spice", {"cal": "30f", "ref": "5f"}, 1.0)
-    assert len(re.findall(r"(?m)^Xsw_m\d+ vdd 0 vbc \S+ iout 0 cal ", text)) == 15
-    assert len(re.findall(r"(?m)^Icell ", text)) == 1
-    assert "Cw_cal cal 0 30f" in text and "Cw_ref ref 0 5f" in text
+def test_deck_holds_a_real_cell_with_its_trim_and_no_source_on_cal():
+    text = compare.deck("header.spice", "cells.spice", {"cal": "30f", "ref": "30f"})
+    assert len(re.findall(r"(?m)^Xsw_m\d+ vdd 0 vbc \S+ iout 0 cal(_cell)? ", text)) == 15
+    assert re.search(r"(?m)^Xtrim0 vdd vbp src_m0 ", text)
+    sources = re.findall(r"(?m)^I\w+ (\S+) (\S+) ", text)
+    assert ("0", "src_m0") in sources
+    assert not any("cal" in node or "ref" in node for pair in sources for node in pair)
+    assert "Cw_cal cal 0 30f" in text and "Cw_ref ref 0 30f" in text
+
+
+def test_trim_bits_follow_the_search_path():
+    for bit in range(5):
+        start, changes = compare.trim_changes(bit)
+        levels = [start]
+        for code in compare.CODES[1:]:
+            levels.append((code >> bit) & 1)
+        assert start == (compare.CODES[0] >> bit) & 1
+        assert len(changes) == sum(levels[k] != levels[k - 1] for k in range(1, len(levels)))
+
+
+def test_controls_follow_the_logic_timing():
+    assert compare.STROBE_US == (7.0, 10.0, 13.0, 16.0, 19.0)
+    assert compare.READ_US == (7.5, 10.5, 13.5, 16.5, 19.5)
+    text = compare.deck("header.spice", "cells.spice", {"cal": "30f", "ref": "30f"})
+    tokens = re.search(r"(?m)^Vpreset preset_in 0 PWL\((.*)\)$", text).group(1).split()
+    points = list(zip(tokens[0::2], tokens[1::2]))
+    high_from = [float(points[k][0].rstrip("u")) for k in range(len(points) - 1)
+                 if points[k][1] == "0" and points[k + 1][1] == "{vdd}"]
+    assert high_from == [4.5, 7.5, 10.5, 13.5, 16.5]
