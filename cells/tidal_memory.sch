@@ -60,8 +60,10 @@ N 1240 230 1340 230 {lab=vdd}
 C {devices/lab_pin.sym} 1340 230 0 1 {name=l17 sig_type=std_logic lab=vdd}
 N 1200 230 1160 230 {lab=sd}
 C {devices/lab_pin.sym} 1160 230 0 0 {name=l18 sig_type=std_logic lab=sd}
-T {presets, matched on the compare node and its replica,
-with shorted dummies of half the switch charge} 1600 -20 0 0 0.3 0.3 {layer=11}
+T {presets, matched on the compare node and its replica.
+Low-threshold PMOS for the same reason as the sample switch,
+12 to 22 kOhm over corners. Shorted dummies of half the switch
+charge} 1600 -40 0 0 0.3 0.3 {layer=11}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 120 0 0 {name=PC model=pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
 N 1720 90 1820 90 {lab=vcmp}
 C {devices/lab_pin.sym} 1820 90 0 1 {name=l19 sig_type=std_logic lab=vcmp}
