@@ -32,8 +32,9 @@ N 280 230 380 230 {lab=vss}
 C {devices/lab_pin.sym} 380 230 0 1 {name=l7 sig_type=std_logic lab=vss}
 N 240 230 200 230 {lab=vbnc}
 C {devices/lab_pin.sym} 200 230 0 0 {name=l8 sig_type=std_logic lab=vbnc}
-T {hold capacitor, about 2 pF} 640 0 0 0 0.3 0.3 {layer=11}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 740 120 0 0 {name=CH model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
+T {hold capacitor, about 4 pF, sized for
+the sampled noise} 640 0 0 0 0.3 0.3 {layer=11}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 740 120 0 0 {name=CH model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 N 740 90 860 90 {lab=gate}
 C {devices/lab_pin.sym} 860 90 0 1 {name=l9 sig_type=std_logic lab=gate}
 N 740 150 860 150 {lab=vss}
