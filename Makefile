@@ -6,9 +6,9 @@ BUILD  := build
 VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl netlists test logic reset venv clean
+.PHONY: all rtl netlists layout test logic reset venv clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 # ------------------------------------------------------------------------------
 # Calibration logic for d_cosim
@@ -47,6 +47,19 @@ $(BUILD)/cells/%.spice: cells/%.sch cells/%.sym | $(BUILD)/cells
 
 $(BUILD)/cells:
 	mkdir -p $@
+
+# ------------------------------------------------------------------------------
+# Drawn unit array
+# ------------------------------------------------------------------------------
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/tidal_array.gds
+
+# Magic exits 0 after a Tcl error in batch mode, so the log decides.
+$(BUILD)/layout/tidal_array.gds: layout/tidal_array.tcl
+	@mkdir -p $(BUILD)/layout; rm -f $@
+	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/magic.log 2>&1 < /dev/null
+	@grep -q "^tidal_array written" $(BUILD)/layout/magic.log && test -s $@ || { cat $(BUILD)/layout/magic.log; rm -f $@; echo "magic failed on $<"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Logic testbenches
