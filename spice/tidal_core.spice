@@ -80,6 +80,5 @@ Xcomparator vdd vss cal ref strobe q tidal_comparator
 Cw_iout iout vss 300f
 Cw_cal  cal  vss 30f
 Cw_ref  ref  vss 5f
-Cw_vbp  vbp  vss 200f
 Cw_vbc  vbc  vss 100f
 .ends
