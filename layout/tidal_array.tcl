@@ -206,7 +206,7 @@ proc tap_stripe {base} {
     global left_edge right_edge tap_bottom tap_top tap_li_bottom tap_li_top cut row_units
     rect nsd [expr {$left_edge - 1.0}] [expr {$base + $tap_bottom}] [expr {$right_edge + 1.0}] [expr {$base + $tap_top}]
     rect li  [expr {$left_edge - 1.0}] [expr {$base + $tap_li_bottom}] [expr {$right_edge + 1.0}] [expr {$base + $tap_li_top}]
-    rect m1  [expr {$left_edge - 1.0}] [expr {$base + $tap_li_bottom}] [expr {$right_edge + 1.0}] [expr {$base + $tap_li_top}]
+    rect m1  [expr {$left_edge - 6.0}] [expr {$base + $tap_li_bottom}] [expr {$right_edge + 6.0}] [expr {$base + $tap_li_top}]
     set y1 [expr {$base + 0.12}]
     set y2 [expr {$y1 + $cut}]
     for {set u -1} {$u <= $row_units} {incr u} {
@@ -218,7 +218,7 @@ proc tap_stripe {base} {
     }
 }
 
-# one unit's diffusion and contacts; top and bottom li are drawn by the caller
+# diffusion and contacts of one unit
 proc unit {x base} {
     global unit_w diff_bottom diff_top gate_bottom gate_top cut
     rect pdiff $x [expr {$base + $diff_bottom}] [expr {$x + $unit_w}] [expr {$base + $diff_top}]
@@ -299,7 +299,7 @@ proc active_row {r base} {
     for {set g 0} {$g < $groups - 1} {incr g} {
         poly_strap [expr {[gap_x $g] - 0.085}] $base
     }
-    rect m1 [expr {$left_edge - 6.0}] [expr {$base + $strap_bottom}] [expr {$right_edge + 6.0}] [expr {$base + $strap_top}]
+    rect m1 [expr {$left_edge - 4.0}] [expr {$base + $strap_bottom}] [expr {$right_edge + 4.0}] [expr {$base + $strap_top}]
 
     foreach u [list -1 $row_units] side {-1 1} {
         set x [unit_x $u]
@@ -411,7 +411,7 @@ for {set i 2} {$i < [llength $ports]} {incr i} {
 # ------------------------------------------------------------------------------
 # Supply and bias trunks
 # ------------------------------------------------------------------------------
-# vdd outside, vbp inside, on both sides; each row's straps end on them
+# vdd outside, vbp inside, on both sides
 set trunk_top [expr {$bus_end + 1.0}]
 foreach {net offset} {vdd 6.0 vbp 4.0} {
     foreach x [list [expr {$left_edge - $offset}] [expr {$right_edge + $offset - 0.6}]] {
@@ -430,21 +430,6 @@ foreach {net offset} {vdd 6.0 vbp 4.0} {
         }
     }
 }
-# The vdd straps run out to the outer trunks, so cut nothing; the vbp straps
-# stop at the inner ones.
-set left_vdd  [expr {$left_edge - 6.0}]
-set right_vdd [expr {$right_edge + 6.0}]
-for {set r -1} {$r <= $active_rows + 1} {incr r} {
-    set base [row_base $r]
-    rect m1 $left_vdd [expr {$base + $tap_li_bottom}] $right_vdd [expr {$base + $tap_li_top}]
-}
-for {set r 0} {$r < $active_rows} {incr r} {
-    set base [row_base $r]
-    box values [expr {$left_vdd}]um [expr {$base + $strap_bottom}]um [expr {$left_edge - 4.0}]um [expr {$base + $strap_top}]um
-    erase m1
-    box values [expr {$right_edge + 4.0}]um [expr {$base + $strap_bottom}]um [expr {$right_vdd}]um [expr {$base + $strap_top}]um
-    erase m1
-}
 
 set x_vdd [expr {$left_edge - 6.0}]
 set x_vbp [expr {$left_edge - 4.0}]
@@ -454,10 +439,7 @@ label_at vbp m2 $x_vbp [expr {$trunk_top - 1.0}] [expr {$x_vbp + 0.6}] $trunk_to
 # ------------------------------------------------------------------------------
 # Write
 # ------------------------------------------------------------------------------
-select top cell
-box values 0 0 0 0
 save
 gds write $out_dir/tidal_array.gds
-set bbox [box values]
 puts "tidal_array written to $out_dir"
 quit -noprompt
