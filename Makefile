@@ -53,13 +53,20 @@ $(BUILD)/cells:
 # ------------------------------------------------------------------------------
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/tidal_array.gds
+layout: $(BUILD)/layout/tidal_array.gds $(BUILD)/layout/tidal_array_merged.spice
 
 # Magic exits 0 after a Tcl error in batch mode, so the log decides.
 $(BUILD)/layout/tidal_array.gds: layout/tidal_array.tcl
 	@mkdir -p $(BUILD)/layout; rm -f $@
 	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/magic.log 2>&1 < /dev/null
 	@grep -q "^tidal_array written" $(BUILD)/layout/magic.log && test -s $@ || { cat $(BUILD)/layout/magic.log; rm -f $@; echo "magic failed on $<"; exit 1; }
+
+# The whole-circuit bench runs on this extraction, with the parallel units of
+# each group merged into one device, to keep its run within budget.
+$(BUILD)/layout/tidal_array_merged.spice: layout/extract_merged.tcl $(BUILD)/layout/tidal_array.gds
+	rm -f $@
+	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/merged.log 2>&1 < /dev/null
+	@grep -q "^tidal_array_merged written" $(BUILD)/layout/merged.log && test -s $@ || { cat $(BUILD)/layout/merged.log; rm -f $@; echo "magic failed on $<"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Logic testbenches
