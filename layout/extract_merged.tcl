@@ -33,6 +33,10 @@ set handle [open tidal_array_merged.spice r]
 set text [read $handle]
 close $handle
 set text [regsub -all {(?i) M=([0-9]+)} $text { mult=\1 m=\1}]
+
+# The substrate is ground. Left as Magic's floating VSUBS, it makes the
+# operating point singular, and ngspice then falls back to a transient one.
+set text [regsub -all {\mVSUBS\M} $text 0]
 set handle [open ../tidal_array_merged.spice w]
 puts -nonewline $handle $text
 close $handle
