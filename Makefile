@@ -61,8 +61,9 @@ $(BUILD)/layout/tidal_array.gds: layout/tidal_array.tcl
 	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/magic.log 2>&1 < /dev/null
 	@grep -q "^tidal_array written" $(BUILD)/layout/magic.log && test -s $@ || { cat $(BUILD)/layout/magic.log; rm -f $@; echo "magic failed on $<"; exit 1; }
 
-# The whole-circuit bench runs on this extraction, with the parallel units of
-# each group merged into one device, to keep its run within budget.
+# The models configuration simulates this extraction, with the parallel units
+# of each group merged into one device, to keep a whole-circuit run within its
+# CPU budget.
 $(BUILD)/layout/tidal_array_merged.spice: layout/extract_merged.tcl $(BUILD)/layout/tidal_array.gds
 	rm -f $@
 	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/merged.log 2>&1 < /dev/null
