@@ -6,7 +6,7 @@ BUILD  := build
 VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl netlists layout test logic reset venv clean
+.PHONY: all rtl netlists layout picture test logic reset venv clean
 
 all: rtl netlists layout
 
@@ -68,6 +68,13 @@ $(BUILD)/layout/tidal_array_merged.spice: layout/extract_merged.tcl $(BUILD)/lay
 	rm -f $@
 	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/merged.log 2>&1 < /dev/null
 	@grep -q "^tidal_array_merged written" $(BUILD)/layout/merged.log && test -s $@ || { cat $(BUILD)/layout/merged.log; rm -f $@; echo "magic failed on $<"; exit 1; }
+
+# The picture in doc/ is committed, so it is redrawn only on request. The
+# Python must have the klayout module.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+picture: $(BUILD)/layout/tidal_array.gds
+	$(KLAYOUT_PYTHON) layout/plot_array.py $< doc/tidal_array.png --width 360
 
 # ------------------------------------------------------------------------------
 # Logic testbenches
