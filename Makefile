@@ -6,9 +6,9 @@ BUILD  := build
 VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl netlists test logic reset venv crossings clean
+.PHONY: all rtl netlists layout picture test logic reset venv crossings clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 # ------------------------------------------------------------------------------
 # Calibration logic for d_cosim
@@ -47,6 +47,34 @@ $(BUILD)/cells/%.spice: cells/%.sch cells/%.sym | $(BUILD)/cells
 
 $(BUILD)/cells:
 	mkdir -p $@
+
+# ------------------------------------------------------------------------------
+# Drawn unit array
+# ------------------------------------------------------------------------------
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/tidal_array.gds $(BUILD)/layout/tidal_array_merged.spice
+
+# Magic exits 0 after a Tcl error in batch mode, so the log decides.
+$(BUILD)/layout/tidal_array.gds: layout/tidal_array.tcl
+	@mkdir -p $(BUILD)/layout; rm -f $@
+	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/magic.log 2>&1 < /dev/null
+	@grep -q "^tidal_array written" $(BUILD)/layout/magic.log && test -s $@ || { cat $(BUILD)/layout/magic.log; rm -f $@; echo "magic failed on $<"; exit 1; }
+
+# The models configuration simulates this extraction, with the parallel units
+# of each group merged into one device, to keep a whole-circuit run within its
+# CPU budget.
+$(BUILD)/layout/tidal_array_merged.spice: layout/extract_merged.tcl $(BUILD)/layout/tidal_array.gds
+	rm -f $@
+	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/merged.log 2>&1 < /dev/null
+	@grep -q "^tidal_array_merged written" $(BUILD)/layout/merged.log && test -s $@ || { cat $(BUILD)/layout/merged.log; rm -f $@; echo "magic failed on $<"; exit 1; }
+
+# The picture in doc/ is committed, so it is redrawn only on request. The
+# Python must have the klayout module.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+picture: $(BUILD)/layout/tidal_array.gds
+	$(KLAYOUT_PYTHON) layout/plot_array.py $< doc/tidal_array.png --width 360
 
 # ------------------------------------------------------------------------------
 # Logic testbenches
