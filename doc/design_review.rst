@@ -168,3 +168,93 @@ done for each is given in the following table.
      - The logic closes the presets only after hold and after each decision but the
        last. The RTL testbench asserts that sample and preset are never active
        together.
+
+4 Review of the first cut
+=========================
+
+The first cut of the whole circuit was reviewed after it landed. Its netlists and
+benches were read, the short benches were rerun at ss_cold and ff_hot, and the
+whole bench was rerun at the voided samples and at two crossings. The findings
+carry on the numbering and are listed in the following table with the change made
+for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - DR13
+     - Runs voided by "time reversal in Icarus Shim VPI" (ss_cold sample 5, ff_hot
+       samples 2 and 4), each exactly on a clock edge, because clk was a digital net
+       whose edges were not analog time points.
+     - high
+     - The whole bench holds a triangle source whose corners fall on every clock
+       edge, so each edge is a breakpoint. The error is left visible. The step
+       limit went back to 500 ns with the default itl4.
+     - Whole bench at every corner and sample with no void (rows function,
+       cal_cycles and dnl_trim).
+   * - DR14
+     - The trim DAC's carry from code 15 to 16 had a sigma of 0.064 LSB (units of
+       2.3 to 2.6 % current sigma), 0.19 LSB at 3 sigma against a budget line of
+       0.08 LSB, and nearly every cell lands on that carry.
+     - high
+     - Every trim bit is a stack of four array units in series, weighted by mult,
+       which gives 16 unit areas per unit of current (about 0.6 % unit sigma). The
+       kit's models end at L = 20.2 um, so a longer unit was not possible.
+     - Array bench, project row trim_carry (carry error of cell 0, mean and
+       3 sigma within 0.08 LSB over 30 samples at every corner), with the worst
+       cell printed beside it as carry_worst_lsb.
+   * - DR15
+     - The memory's sample and preset transmission gates ran in weak inversion, and
+       the NMOS half never turned on at ss_cold. On-resistance spread from 4.5 kOhm
+       (ff_hot) to 284 kOhm (ss_cold), and the dummies were full size.
+     - medium
+     - The switches are low-threshold PMOS (sample W 2 um, presets W 1 um, L 0.35 um),
+       with dummies of half the switch width. The NMOS halves are gone.
+     - Memory bench, project rows sample_switch_ron, preset_switch_ron_cal and
+       preset_switch_ron_ref (each a 4x window, 5 samples at every corner) and
+       memory_pm_mismatch beside the locked memory_pm.
+   * - DR16
+     - Half the replica node was a MIM capacitor, which follows the capacitor
+       corner, so the replica over compare-node ratio was 1.03 at tt, 1.12 at
+       ss_cold and 0.95 at ff_hot.
+     - medium
+     - The replica carries copies of the compare node's own loads: 21 off switch
+       drains, the selected cell's on cal switch, a memory cascode drain, a sample
+       switch drain and the same 30 fF of wire.
+     - Memory bench, which prints c_cal_ff and c_ref_ff, project row replica_ratio
+       (0.97 to 1.03 at every corner). Compare bench at every corner.
+   * - DR17
+     - The compare bench drove the compare node from an ideal source, which lifted it
+       above vdd at its wide fallback spans, and it tested only the first decision.
+     - medium
+     - The bench feeds the compare node from main cell 0 with its trim DAC and
+       switch, against the real LSB array and extra source held in the memory. A
+       small delta enters at the cell's source node, ahead of its cascode, so the
+       node can never rise above the cell. Five decisions follow the logic's timing
+       and trim path, and the last is bisected by count to 0.02 LSB. A run that
+       never flips exits with an error and prints no figure.
+     - Compare bench, project row compare_threshold at every corner with 5 samples;
+       tests/test_compare.py.
+   * - DR18
+     - One cascode size served every binary bit, so bit 0's cascode ran at 1/64 of
+       the MSB current density and the binary weights erred by +0.54 % to -0.14 %
+       at ss_cold (-0.09 LSB at each 32-code carry). The W 0.84 um drivers in the
+       memory and comparator carried the junction values of W 0.42 um.
+     - medium
+     - Each binary bit's cascode, and the extra source's, keeps the MSB current
+       density with W/L scaled by its weight, at widths near 1 um or more. Every
+       device has junction values from its own width.
+     - Array bench, which prints weight_b0_pct to weight_b5_pct and
+       weight_main_pct at every corner.
+
+The review also asked for an estimate of the noise frozen at sampling and
+integration. The noise bench estimates it from .noise at fixed operating points
+(the memory in its sampling loop, the compare node in hold with a 2 us integration),
+and the project row noise_estimate holds it to the 0.12 LSB budget line at 3 sigma
+at every corner. The first estimate, with a 2 pF hold capacitor, was 0.122 to
+0.134 LSB, so the hold capacitor was doubled to about 4 pF.

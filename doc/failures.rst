@@ -168,3 +168,76 @@ ngspice run of the schematic at typical, unless the entry names another corner.
         the array unit's W = 0.5 um and track it over corners.
 :State: Accepted. The search residual grows by at most 0.008 LSB, the range is
         7.85 to 8.2 LSB, and the carry error's mean moves by up to 0.015 LSB.
+
+16 Replica node too large
+=========================
+
+:Symptom: With a full copy of the selected cell on ref (on cal switch, cascode
+          drain, out and dump switch sources), the replica over compare-node ratio
+          was 1.046 at tt, 1.050 at ss_cold and 1.033 at ff_hot.
+:Cause: The selected cal switch carries the cell current at a Vsd of about 0.18 V
+        and acts as a common-gate stage that shields the cascode drain behind it.
+        Taking the real cell off cal removed only 0.55 fF, while the copy added
+        3.34 fF.
+:Fix: The replica keeps only the on switch, with its far side open. The ratio is
+      0.994 to 1.006 at the three corners (memory bench).
+
+17 Replica wire load
+====================
+
+:Symptom: Once the MIM half of the replica was removed, the ratio was 0.61.
+:Cause: The estimated wire load of ref was 5 fF against 30 fF on cal.
+:Fix: Both nodes carry the same 30 fF of wire.
+
+18 Compare bench time step
+==========================
+
+:Symptom: One compare sample took about 4 CPU minutes, with 4,714 time points in a
+          19.6 us transient.
+:Cause: The transient had no maximum step, so ngspice held the step to its 5 ns
+        print step.
+:Fix: tran 50n 19.6u 0 100n, which gives 857 points and about 1.5 CPU minutes a
+      sample.
+
+19 Whole-circuit run on the drawn array
+=======================================
+
+:Symptom: With Magic's full extraction of the array, one whole run at tt took
+          20.7 CPU minutes against a budget of 8, and 1.5 GB of memory.
+:Cause: The full extraction simulates all 1,155 units, dummies included, as
+        separate devices.
+:Fix: Every bench of the main configuration uses Magic's extraction with the
+      parallel units of each source merged into one device and mult equal to m,
+      so each source keeps the mismatch of its whole area. One tt run without
+      mismatch then took 5.3 CPU minutes with the same figures. The analog
+      configuration of the array still judges the full extraction.
+
+20 Floating substrate in the merged extraction
+==============================================
+
+:Symptom: The units of the merged array ran at 1.37 nA instead of about 10 nA with
+          almost no spread over 30 samples, and trim_spare fell to -10.5 LSB.
+:Cause: Magic left the substrate as a node with only capacitors on it. The
+        operating point was singular, and ngspice silently fell back to a
+        transient operating point.
+:Fix: The merged netlist ties the substrate to ground. The units run at 9.82 to
+      10.00 nA.
+
+21 Cell named after its save path
+=================================
+
+:Symptom: The extraction found no cell tidal_array, because the top cell of the
+          GDS was named after the path it was saved to.
+:Fix: The layout script renames the cell before a plain save.
+
+22 Noise frozen on the hold capacitor
+=====================================
+
+:Symptom: The noise estimate was 0.122 to 0.134 LSB at 3 sigma, above its 0.12 LSB
+          line of the DNL budget at tt and ff_hot.
+:Cause: The sampled part (0.095 to 0.106 LSB) is the gate noise of the sampling
+        loop, in which the LSB array's own current noise dominates, frozen on a
+        2 pF hold capacitor.
+:Fix: The hold capacitor is 44 um square (about 4 pF). The estimate is 0.104 to
+      0.114 LSB. The sampling time constant is then about 1.2 us, against 4 us of
+      sampling from a gate that is already held near its value.
