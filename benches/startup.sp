@@ -39,7 +39,9 @@ Cq q 0 5f
 .control
 set num_threads=1
 save v(vdd) v(xcore.vbp) v(xcore.vbc) v(xcore.vbnc) v(xcore.vcmp)
-tran 50n 300u 0 1u
+* Every node starts at 0 V with the supply, so the run skips the operating
+* point, which is singular with the supply and reference at zero.
+tran 50n 300u 0 1u uic
 
 * ----------------------------------------------------------------------
 * last time each line sits 0.1 mV or more from its final value

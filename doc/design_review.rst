@@ -46,9 +46,8 @@ marked open names what must still be built or run.
      - The LSB array and the extra source feed the diode-connected memory for the
        whole settle step, so the first sample starts from a settled gate.
      - Whole bench from a supply ramp, so the memory starts empty (row dnl_trim,
-       which includes the code 64 transition), 0.10 to 0.24 LSB at every corner in
-       the valid runs. Open: one ss_cold run and two ff_hot runs of five are voided
-       by the co-simulation (signoff/pending).
+       which includes the code 64 transition), 0.12 to 0.26 LSB over five samples
+       at every corner in the CI run, with no void.
    * - DR3
      - An extra source of 1.125 LSB cannot be made of identical units. With a plain
        unit the search residual is one-sided, quantisation grows to 0.25 LSB and the
@@ -94,8 +93,8 @@ marked open names what must still be built or run.
        one whole run is budgeted at 8 CPU minutes. Merged extraction of the array is
        the fallback.
      - .ci/run prints the wall and CPU time of every CI run, and the README records
-       them with the CPU time of a whole run. Open: the array layout does not exist
-       yet.
+       them with the CPU time of a whole run. The drawn array is simulated from its
+       merged extraction, because the full extraction took 20.7 CPU minutes a run.
    * - DR8
      - At typical without mismatch all 15 cells are alike and bit 0 is decided on
        64.25 against 64.125 LSB. A compare-path threshold error of 0.15 LSB flips
@@ -112,10 +111,9 @@ marked open names what must still be built or run.
      - Systematic lines add linearly and random ones as a root sum of squares at
        3 sigma. Trim unit sigma is held to 2 % (carry step 0.08 LSB). The total is
        0.44 LSB.
-     - Array bench, which prints carry_error_lsb (-0.12 to +0.14 LSB at ss_cold for
-       cell 0, and carry_worst_lsb down to -0.24 LSB over all cells, more than the
-       0.08 LSB line). Open: the noise estimate from
-       .noise.
+     - Array bench, project row trim_carry (DR14), which holds the carry error to
+       0.08 LSB at 3 sigma. Noise bench, project row noise_estimate, which holds the
+       estimate from .noise to its 0.12 LSB line.
    * - DR10
      - An output resistance of 1.2 GOhm a cell gives 0.93 LSB over 0.7 V of output,
        with no margin against the 1 LSB compliance limit at corners.
@@ -130,8 +128,9 @@ marked open names what must still be built or run.
      - Settle is 80 cycles (381 in all), the bias has a start-up boost, and the
        datasheet gives the minimum time from a valid supply to the release of rst_n.
      - Whole bench from a supply ramp, with rst_n and cal_start released together at
-       that minimum time (rows cal_cycles and dnl_trim). Open: the voided ss_cold and
-       ff_hot runs (signoff/pending).
+       that minimum time (rows cal_cycles and dnl_trim). Startup bench, project row
+       startup: vbp and vbc within 0.1 mV of their final values before the first
+       sample at every corner.
    * - DR12
      - The presets stayed closed while the memory sampled for cells 1 to 14, so the
        diode-connected memory was tied to vcmp. It passes at typical without
@@ -141,8 +140,7 @@ marked open names what must still be built or run.
        the last, and never while the memory samples.
      - RTL testbench tests/rtl/tb_tidal_cal.sv, which asserts that sample and preset
        are never high together, and that strobe and preset are never high together.
-       Whole bench under mismatch at every corner (row dnl_trim), with the voided
-       runs of signoff/pending.
+       Whole bench under mismatch at every corner (row dnl_trim).
 
 3 Later reading
 ===============
@@ -160,10 +158,9 @@ done for each is given in the following table.
      - The settle step is 80 cycles, so calibration takes 381 cycles. The whole
        bench runs from a supply ramp and releases rst_n and cal_start together at
        the minimum reset time. A start-up boost in the bias pulls vbp down at power-up.
-       At typical vbp settles within 0.1 mV about 10 us after the supply. At ss_cold
-       the whole bench, released 10 us after the supply, trims every transition to
-       0.20 to 0.24 LSB in four valid runs of five; the settling of vbp there was
-       not measured on its own.
+       The startup bench measures the time for vbp and vbc to settle within 0.1 mV
+       after the supply ramp (about 24 to 26 us at the three corners in the CI run),
+       against the first sample about 90 us after a valid supply.
    * - Presets closed while the memory samples (DR12)
      - The logic closes the presets only after hold and after each decision but the
        last. The RTL testbench asserts that sample and preset are never active

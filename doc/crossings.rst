@@ -1,0 +1,161 @@
+===============
+TIDAL crossings
+===============
+
+1 Corners
+=========
+
+The locked corners pair slow devices with low supply and cold, and fast devices
+with high supply and hot. The crossings below take the other ends of the
+specified ranges, and turn the resistors and capacitors against the devices. They
+are defined in benches/crossings.toml, which includes the main configuration, and
+are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 12 22
+
+   * - Crossing
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - ff_hot_low
+     - ff
+     - 1.62 V
+     - 70 C
+     - low
+   * - ss_cold_high
+     - ss
+     - 1.98 V
+     - 0 C
+     - high
+   * - ss_passive_low
+     - ss
+     - 1.62 V
+     - 0 C
+     - low
+   * - ff_passive_high
+     - ff
+     - 1.98 V
+     - 70 C
+     - high
+
+2 Method
+========
+
+Each block's shortest bench was run once at each crossing with ``make crossings``,
+outside CI. The target runs ``signoff sim benches/crossings.toml BENCH --corner
+CROSSING`` for the benches startup, array, compliance, settle, power, memory,
+compare and noise, keeps every log in build/crossings, and lists any run that
+fails. The array is the merged extraction of the drawn layout, and every other
+block is its schematic. The whole-circuit bench was not run at the crossings.
+
+3 Results
+=========
+
+Every run completed and every row was met. The worst figure of each row over the
+samples of its run is listed in the following table, with the row's limit. For
+trim_carry the figure is the mean plus 3 sigma over 30 samples, as the row judges
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 14 14 14 14
+
+   * - Row
+     - Limit
+     - ff_hot_low
+     - ss_cold_high
+     - ss_passive_low
+     - ff_passive_high
+   * - startup
+     - max 90 us
+     - 24.9
+     - 23.6
+     - 26.9
+     - 24.4
+   * - trim_spare
+     - min 1 LSB
+     - 3.26
+     - 2.8
+     - 2.8
+     - 3.25
+   * - trim_carry
+     - min -0.08, max 0.08 LSB
+     - 0.0581
+     - 0.0502
+     - 0.0504
+     - 0.0579
+   * - compliance
+     - max 1 LSB
+     - 0.00999
+     - 0.00924
+     - 0.0121
+     - 0.00819
+   * - settle
+     - max 10 us
+     - 2.01
+     - 2.01
+     - 2.01
+     - 2.01
+   * - power
+     - max 50 uW
+     - 27.7
+     - 33.6
+     - 27.2
+     - 34.4
+   * - memory_pm
+     - min 60 deg
+     - 90
+     - 90
+     - 90
+     - 90
+   * - memory_pm_mismatch
+     - min 60 deg
+     - 90
+     - 90
+     - 90
+     - 90
+   * - sample_switch_ron
+     - min 4, max 16 kOhm
+     - 6.23
+     - 12
+     - 9.5
+     - 6.6
+   * - preset_switch_ron_cal
+     - min 8, max 32 kOhm
+     - 10.9
+     - 30.3
+     - 24.4
+     - 11.5
+   * - preset_switch_ron_ref
+     - min 8, max 32 kOhm
+     - 11.1
+     - 28.2
+     - 23.1
+     - 11.6
+   * - replica_ratio
+     - min 0.97, max 1.03
+     - 0.974
+     - 1
+     - 1.01
+     - 0.993
+   * - compare_threshold
+     - min -0.17, max 0.17 LSB
+     - 0.038
+     - -0.0055
+     - -0.0196
+     - 0.0307
+   * - noise_estimate
+     - max 0.12 LSB
+     - 0.113
+     - 0.105
+     - 0.11
+     - 0.108
+
+The thinnest margins are the compare node's preset switch at ss_cold_high
+(30.3 kOhm against a 32 kOhm window edge, from a slow device whose drivers run at
+1.98 V and 0 C) and the replica ratio at ff_hot_low (0.974 against 0.97). Both stay
+within their rows, and no block needed mending. Power is held at typical only, so
+its figures here are for information.

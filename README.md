@@ -39,34 +39,51 @@ iref --> tidal_bias --> vbp, vbc
 
 ## 3 Results
 
-The results are listed in the following table. Limits are the specification's, as locked in signoff/tidal.limits.toml, except compare_threshold, which is the project's own row. Every figure comes from the schematic (xschem netlists with junction areas and estimated wire loads) in the `signoff run signoff/tidal.toml` of `.ci/run` on a clean clone of this design, and is given as the range over the fixed-seed mismatch samples of that run. Rows marked open stand in signoff/pending with their reason.
+The results of the CI run of this design (`bash .ci/run` on a clean clone, `signoff run` on signoff/tidal.toml and signoff/tidal_array.toml) are listed in the following table. Each figure is the range over the fixed-seed mismatch samples of that run at each corner, with the sample count in the last column. Every bench of tidal.toml holds the analog blocks as schematics (xschem netlists with junction areas and estimated wire loads) and the unit array as its merged extraction from the drawn layout. main_spread runs on the full extraction of the layout alone, and noise_estimate is an estimate from .noise. Limits are the specification's, as locked in signoff/tidal.limits.toml, for the rows marked locked, and the project's own otherwise. The margin is the distance from the worst figure to the nearest limit.
 
-| Row               | Limit                    | tt                   | ss_cold              | ff_hot               | Bench, samples   | State   |
-|-------------------|--------------------------|----------------------|----------------------|----------------------|------------------|---------|
-| function_tt       | 9.92 to 10.54 uA         | 10.08 to 10.23       |                      |                      | whole, 5         | met     |
-| function          | 9.72 to 10.74 uA         | 10.08 to 10.23       | 10.03 to 10.18 (4)   | 10.21 to 10.29 (3)   | whole, 5         | open    |
-| cal_cycles        | at most 400 cycles       | 383.76               | 383.76 (4)           | 383.76 (3)           | whole, 5         | open    |
-| dnl_trim          | at most 0.5 LSB          | 0.13 to 0.23         | 0.20 to 0.24 (4)     | 0.15 to 0.19 (3)     | whole, 5         | open    |
-| dnl_raw           | reported (stretch)       | 0.45 to 0.96         | 0.48 to 1.03 (4)     | 0.38 to 0.44 (3)     | whole, 5         | reported |
-| trim_spare        | at least 1.0 LSB         | 2.39 to 3.59         | 2.30 to 3.54         | 2.51 to 3.62         | array, 30        | met     |
-| compliance        | at most 1.0 LSB          |                      | 0.013                |                      | compliance, 1    | met     |
-| settle            | at most 10 us            | 2.01                 | 2.01                 | 2.01                 | settle, 1        | met     |
-| power             | at most 50 uW            | 30.4                 |                      |                      | power, 1         | met     |
-| memory_pm         | at least 60 deg          | 89.8                 | 88.4                 | 90.0                 | memory, 1        | met     |
-| compare_threshold | -0.17 to +0.17 LSB       | +0.02 to +0.05       |                      |                      | compare, 5       | met     |
-| logic_reset       | 0 unknown outputs        | 0                    |                      |                      | reset (Icarus)   | met     |
-| inl_trim, model_match | as locked            |                      |                      |                      | model, match     | open, not built |
-| inl_raw, inl_trim_half, inl_drift | stretch  |                      |                      |                      | model            | not built |
-| logic_bench       | 0 failures               |                      |                      |                      | logic            | open, not built |
-| flow_drc, flow_antenna, setup_slow, hold_slow, setup_fast, hold_fast | as locked | | | | flow | open, not built |
+| Row                   | Limit               | tt               | ss_cold          | ff_hot           | Margin       | Kind, samples   |
+|-----------------------|---------------------|------------------|------------------|------------------|--------------|-----------------|
+| function_tt           | 9.92 to 10.54 uA    | 10.09 to 10.24   |                  |                  | 0.17 uA      | locked, 5       |
+| function              | 9.72 to 10.74 uA    | 10.09 to 10.24   | 10.02 to 10.18   | 10.15 to 10.30   | 0.30 uA      | locked, 5       |
+| cal_cycles            | at most 400 cycles  | 383.76           | 383.76           | 383.76           | 16.2 cycles  | locked, 5       |
+| dnl_trim              | at most 0.5 LSB     | 0.144 to 0.186   | 0.125 to 0.157   | 0.199 to 0.257   | 0.243 LSB    | locked, 5       |
+| dnl_raw               | reported            | 0.41 to 0.77     | 0.31 to 0.68     | 0.51 to 0.84     | stretch      | locked, 5       |
+| trim_spare            | at least 1.0 LSB    | 2.99 to 3.72     | 2.80 to 3.67     | 3.25 to 3.88     | 1.80 LSB     | locked, 30      |
+| compliance            | at most 1.0 LSB     |                  | 0.012            |                  | 0.988 LSB    | locked, 1       |
+| settle                | at most 10 us       | 2.01             | 2.01             | 2.01             | 7.99 us      | locked, 1       |
+| power                 | at most 50 uW       | 30.5             |                  |                  | 19.5 uW      | locked, 1       |
+| memory_pm             | at least 60 deg     | 89.97            | 89.97            | 89.98            | 30.0 deg     | locked, 1       |
+| logic_reset           | 0 unknown outputs   | 0                |                  |                  | met          | locked, Icarus  |
+| trim_carry            | -0.08 to 0.08 LSB   | -0.042 to 0.055  | -0.049 to 0.050  | -0.032 to 0.058  | 0.022 LSB    | own, 30 (3 sigma) |
+| compare_threshold     | -0.17 to 0.17 LSB   | -0.016 to 0.022  | -0.020 to 0.002  | 0.001 to 0.022   | 0.148 LSB    | own, 5          |
+| memory_pm_mismatch    | at least 60 deg     | 89.97            | 89.97            | 89.98            | 30.0 deg     | own, 5          |
+| sample_switch_ron     | 4 to 16 kOhm        | 7.65 to 7.93     | 9.50 to 10.04    | 6.60 to 6.76     | 2.60 kOhm    | own, 5          |
+| preset_switch_ron_cal | 8 to 32 kOhm        | 14.4 to 16.2     | 19.9 to 24.4     | 11.5 to 12.4     | 3.47 kOhm    | own, 5          |
+| preset_switch_ron_ref | 8 to 32 kOhm        | 14.7 to 15.7     | 20.6 to 23.1     | 11.6 to 12.1     | 3.63 kOhm    | own, 5          |
+| replica_ratio         | 0.97 to 1.03        | 1.004            | 1.005            | 0.993            | 0.023        | own, 1          |
+| noise_estimate        | at most 0.12 LSB    | 0.109            | 0.104            | 0.114            | 0.006 LSB    | own, estimate   |
+| startup               | at most 90 us       | 23.8             | 26.1             | 23.7             | 63.9 us      | own, 1          |
+| main_spread           | at most 2.6 LSB     | 0.20 to 0.58     | 0.21 to 0.59     | 0.18 to 0.53     | 2.01 LSB     | own, 30, layout |
+| inl_trim, model_match | as locked           |                  |                  |                  |              | open, not built |
+| inl_raw, inl_trim_half, inl_drift | stretch |                |                  |                  |              | not built       |
+| logic_bench           | 0 failures          |                  |                  |                  |              | open, not built |
+| flow rows (6)         | as locked           |                  |                  |                  |              | open, not built |
 
-A number in parentheses is the count of valid runs of five. ngspice voided the others with "time reversal in Icarus Shim VPI" (entry 10 of doc/failures.rst), and the figures of the voided runs, read from their logs, lie in the same ranges. The settle, power, memory and compliance benches have no mismatch. The array bench also prints the reference at 64.11 to 64.16 LSB and the extra source at 1.11 to 1.16 LSB at ss_cold. The carry step of the trim DAC from code 15 to 16 errs by -0.12 to +0.14 LSB on cell 0 and by up to -0.24 LSB over all cells, which is more than its budget line of 0.08 LSB.
+The rows marked open stand in signoff/pending with their reason, and so do the model, the logic bench, the flow and the two faults that wait for the model and the logic. Both planted faults of this release are caught in the same run: a memory hold capacitor entered at a hundredth of its area fails noise_estimate, and a unit of bit 2 strapped to the drain column of bit 1 fails LVS of the drawn array. No whole run was voided.
 
-The DNL at each MSB transition of the tt run, trimmed and untrimmed, is plotted below for the five mismatch samples. The plot is written by `python3 scripts/plot_dnl.py build/signoff/tidal.sim.whole/spec/whole/tt_sample_*/run.log --title ... --out doc/dnl_msb_tt.png` from the run logs of `signoff sim signoff/tidal.toml whole --corner tt`.
+The measured calibration takes 383.76 cycles from the release of rst_n and cal_start at 20.25 us, against the 381 cycles of the sequence. The first rising clock edge comes 0.75 us after the release, the start synchroniser takes two more edges, and cal_done then rises 381 cycles later through its output driver.
+
+The array bench also prints the reference at 64.11 to 64.18 LSB, the trim step at 0.25 to 0.27 LSB, the binary weight errors and the worst carry error over all fifteen cells beside trim_carry. The memory bench prints the compare node and replica capacitances, about 58 fF each.
+
+The DNL at each MSB transition at tt, trimmed and untrimmed, is plotted below for the five mismatch samples of the CI run. The plot is written by `python3 scripts/plot_dnl.py build/signoff/tidal/spec/whole/tt_sample_*/run.log --title ... --out doc/dnl_msb_tt.png` from the run logs of `signoff run signoff/tidal.toml`, and needs matplotlib, which `make venv` does not install.
 
 ![MSB-transition DNL at tt](doc/dnl_msb_tt.png)
 
-The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low).
+The drawn unit array (tidal_array, 96.5 x 348.7 um) is shown below, as written by `make picture` from the GDS that `make layout` builds. Each main source is split into four groups of 15 units placed point-symmetric about the array centre, the binary bits and the extra source sit in the centre row, and a ring of dummy units surrounds the array. Each source's drain runs on its own metal 2 column to a port bus at the top edge. The layout is DRC clean in Magic and KLayout and matches its schematic in LVS.
+
+![Drawn unit array](doc/tidal_array.png)
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 70 C, resistors and capacitors low). The crossings of these ranges, run outside CI with `make crossings`, are recorded in doc/crossings.rst. Every block met every row there.
 
 ## 4 Pins
 
@@ -98,10 +115,10 @@ Calibration starts at the rising edge of cal_start and takes 381 clock cycles. E
 
 ## 6 Getting started
 
-The PDK must be installed with PDK_ROOT pointing at it, and the scripts need numpy and pytest (.ci/run installs them into build/venv). On a fresh machine the whole-circuit bench runs at typical with
+The PDK must be installed with PDK_ROOT pointing at it. The build needs xschem, Magic and Icarus Verilog, the benches ngspice, and the scripts numpy and pytest, which `make venv` installs into build/venv. On a fresh machine the whole-circuit bench runs at typical with
 
 ```sh
-make all && signoff sim signoff/tidal.toml whole --corner tt
+make all venv && PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/tidal.toml whole --corner tt
 ```
 
 and the tests pass with
@@ -116,7 +133,9 @@ The project needs the `signoff` command, a sign-off tool installed on the design
 
 ## 8 CPU time
 
-The whole CI run took 20.7 min of wall time on eight cores and 158.7 min of user+sys CPU time (`time bash .ci/run`, clean clone, this design), so a two-core machine needs about 80 min. One whole-circuit run at tt took 6.4 CPU min when run alone (an earlier netlist with a 1 us step limit) and about 12 CPU min with fifteen runs sharing eight cores. The whole circuit contains 686 MOSFET instances (15 trim DACs of 19, 22 switch cells of 14, the array of 33, bias 19, memory 18 and comparator 23) and 6 MIM capacitors.
+The CI run of this design took 23.5 min of wall time on eight cores and 181.6 min of user+sys CPU time (`time bash .ci/run` on a clean clone, SIGNOFF OPEN for tidal.toml in 22.6 min and SIGNOFF PASS for tidal_array.toml in 0.6 min), so a two-core machine needs about 95 min. CI aims at 30 min of wall time and about 200 CPU min. One whole-circuit run at tt without mismatch took 3.4 CPU min alone on an idle machine (`signoff sim signoff/tidal.toml whole --corner tt --samples 0 -j 1`), and five tt samples sharing the machine with other runs took 7.9 CPU min each. On the full extraction of the drawn array one such run took 20.7 CPU min, which is why the benches use the merged extraction.
+
+The simulated whole circuit contains 854 MOSFET instances (15 trim DACs of 30, 22 switch cells of 14, the merged array of 34, bias 19, memory 20 and comparator 23) and 6 MIM capacitors. The drawn array holds 1,155 unit devices, 975 of them active and 180 dummies.
 
 ## 9 Repository layout
 
@@ -125,11 +144,12 @@ The repository is organised as shown in the following table.
 | Folder    | Contents                                                         |
 |-----------|------------------------------------------------------------------|
 | cells/    | xschem schematics and symbols of the analog leaf blocks          |
+| layout/   | Magic script of the drawn unit array and its merged extraction   |
 | spice/    | hand-written SPICE of the core and the top level                 |
 | rtl/      | SystemVerilog calibration logic and its d_cosim wrapper          |
-| benches/  | ngspice benches and the generator of the whole-circuit deck      |
+| benches/  | ngspice benches, the whole-deck generator, crossing corners      |
 | scripts/  | Python post-processing (linearity and whole-bench figures)       |
-| tests/    | pytest tests, RTL testbenches and test cases                     |
+| tests/    | pytest tests, RTL testbenches, test cases and planted faults     |
 | signoff/  | sign-off configuration, locked limits and pending list           |
-| doc/      | design review and design failures                                |
+| doc/      | design review, design failures, crossings and plots              |
 | .ci/      | CI script                                                        |
