@@ -73,7 +73,7 @@ The rows marked open stand in signoff/pending with their reason, and so do the m
 
 The measured calibration takes 383.76 cycles from the release of rst_n and cal_start at 20.25 us, against the 381 cycles of the sequence. The first rising clock edge comes 0.75 us after the release, the start synchroniser takes two more edges, and cal_done then rises 381 cycles later through its output driver.
 
-The array bench also prints the reference at 64.11 to 64.18 LSB, the trim step at 0.25 to 0.27 LSB, the binary weight errors and the worst carry error over all fifteen cells beside trim_carry. The memory bench prints the compare node and replica capacitances, about 58 fF each.
+In the same run the array bench printed the reference at 64.11 to 64.18 LSB, the trim step at 0.251 to 0.266 LSB (largest at ff_hot), and the worst carry error over all fifteen cells at -0.051 to +0.057 LSB beside trim_carry, with the binary weight errors of every sample. The worst dnl_trim, 0.257 LSB at ff_hot sample 1, is 0.007 LSB above the aim of 0.25 LSB set for this release, and within the 0.5 LSB limit. The memory bench prints the compare node and replica capacitances, about 58 fF each.
 
 The DNL at each MSB transition at tt, trimmed and untrimmed, is plotted below for the five mismatch samples of the CI run. The plot is written by `python3 scripts/plot_dnl.py build/signoff/tidal/spec/whole/tt_sample_*/run.log --title ... --out doc/dnl_msb_tt.png` from the run logs of `signoff run signoff/tidal.toml`, and needs matplotlib, which `make venv` does not install.
 
