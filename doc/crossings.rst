@@ -49,7 +49,9 @@ outside CI. The target runs ``signoff sim benches/crossings.toml BENCH --corner
 CROSSING`` for the benches startup, array, compliance, settle, power, memory,
 compare and noise, keeps every log in build/crossings, and lists any run that
 fails. The array is the merged extraction of the drawn layout, and every other
-block is its schematic. The whole-circuit bench was not run at the crossings.
+block is its schematic. The whole-circuit bench was not run at the crossings. The
+startup bench was run again at the crossings after it was changed to start from
+0 V without an operating point, and its row below gives that run.
 
 3 Results
 =========
@@ -71,10 +73,10 @@ it.
      - ff_passive_high
    * - startup
      - max 90 us
-     - 24.9
-     - 23.6
-     - 26.9
-     - 24.4
+     - 26.0
+     - 22.6
+     - 25.4
+     - 23.7
    * - trim_spare
      - min 1 LSB
      - 3.26

@@ -62,7 +62,7 @@ The results of the CI run of this design (`bash .ci/run` on a clean clone, `sign
 | preset_switch_ron_ref | 8 to 32 kOhm        | 14.7 to 15.7     | 20.6 to 23.1     | 11.6 to 12.1     | 3.63 kOhm    | own, 5          |
 | replica_ratio         | 0.97 to 1.03        | 1.004            | 1.005            | 0.993            | 0.023        | own, 1          |
 | noise_estimate        | at most 0.12 LSB    | 0.109            | 0.104            | 0.114            | 0.006 LSB    | own, estimate   |
-| startup               | at most 90 us       | 23.8             | 26.1             | 23.7             | 63.9 us      | own, 1          |
+| startup               | at most 90 us       | 23.7             | 25.6             | 24.4             | 64.4 us      | own, 1          |
 | main_spread           | at most 2.6 LSB     | 0.20 to 0.58     | 0.21 to 0.59     | 0.18 to 0.53     | 2.01 LSB     | own, 30, layout |
 | inl_trim, model_match | as locked           |                  |                  |                  |              | open, not built |
 | inl_raw, inl_trim_half, inl_drift | stretch |                |                  |                  |              | not built       |
@@ -133,7 +133,7 @@ The project needs the `signoff` command, a sign-off tool installed on the design
 
 ## 8 CPU time
 
-The CI run of this design took 23.5 min of wall time on eight cores and 181.6 min of user+sys CPU time (`time bash .ci/run` on a clean clone, SIGNOFF OPEN for tidal.toml in 22.6 min and SIGNOFF PASS for tidal_array.toml in 0.6 min), so a two-core machine needs about 95 min. CI aims at 30 min of wall time and about 200 CPU min. One whole-circuit run at tt without mismatch took 3.4 CPU min alone on an idle machine (`signoff sim signoff/tidal.toml whole --corner tt --samples 0 -j 1`), and five tt samples sharing the machine with other runs took 7.9 CPU min each. On the full extraction of the drawn array one such run took 20.7 CPU min, which is why the benches use the merged extraction.
+The CI run of this design took 17.6 min of wall time on eight cores and 135.1 min of user+sys CPU time (`time bash .ci/run` on a clean clone, SIGNOFF OPEN for tidal.toml in 16.7 min and SIGNOFF PASS for tidal_array.toml in 0.6 min), so a two-core machine needs about 70 min. An earlier CI run of the same circuits, while other simulations shared the machine, took 23.5 min and 181.6 CPU min. CI aims at 30 min of wall time and about 200 CPU min. One whole-circuit run at tt without mismatch took 3.4 CPU min alone on an idle machine (`signoff sim signoff/tidal.toml whole --corner tt --samples 0 -j 1`), and five tt samples sharing the machine with other runs took 7.9 CPU min each. On the full extraction of the drawn array one such run took 20.7 CPU min, which is why the benches use the merged extraction.
 
 The simulated whole circuit contains 854 MOSFET instances (15 trim DACs of 30, 22 switch cells of 14, the merged array of 34, bias 19, memory 20 and comparator 23) and 6 MIM capacitors. The drawn array holds 1,155 unit devices, 975 of them active and 180 dummies.
 
