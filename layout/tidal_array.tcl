@@ -133,6 +133,26 @@ proc row_nets {r} {
     return $nets
 }
 
+# Runs of units in row r whose top (side 0) or bottom (side 1) share a net,
+# as {first last net}. Outside the centre row a run stops at a group edge.
+proc net_runs {r side} {
+    global centre_row row_units group_size
+    set nets [row_nets $r]
+    set runs {}
+    set u 0
+    while {$u < $row_units} {
+        set net [lindex $nets $u $side]
+        set v $u
+        while {$v + 1 < $row_units && [lindex $nets [expr {$v + 1}] $side] eq $net \
+                   && ($r == $centre_row || ($v + 1) % $group_size != 0)} {
+            incr v
+        }
+        lappend runs [list $u $v $net]
+        set u [expr {$v + 1}]
+    }
+    return $runs
+}
+
 # ------------------------------------------------------------------------------
 # Drain strips and their columns
 # ------------------------------------------------------------------------------
@@ -141,17 +161,8 @@ proc row_nets {r} {
 # group column share a column where their units overlap.
 set strips {}
 for {set r 0} {$r < $active_rows} {incr r} {
-    set nets [row_nets $r]
-    set u 0
-    while {$u < $row_units} {
-        set net [lindex $nets $u 0]
-        set v $u
-        while {$v + 1 < $row_units && [lindex $nets [expr {$v + 1}] 0] eq $net \
-                   && ($r == $centre_row || ($v + 1) % $group_size != 0)} {
-            incr v
-        }
-        lappend strips [list $r $u $v $net]
-        set u [expr {$v + 1}]
+    foreach run [net_runs $r 0] {
+        lappend strips [concat $r $run]
     }
 }
 
@@ -288,7 +299,7 @@ proc dummy_row {base} {
 }
 
 proc active_row {r base} {
-    global row_units gate_bottom gate_top unit_w groups group_size centre_row
+    global row_units gate_bottom gate_top unit_w groups
     global strap_bottom strap_top left_edge right_edge
     tap_stripe $base
 
@@ -316,19 +327,12 @@ proc active_row {r base} {
     }
 
     # units, then their top and bottom nets in runs
-    set nets [row_nets $r]
     for {set u 0} {$u < $row_units} {incr u} {
         unit [unit_x $u] $base
     }
     foreach side {0 1} {
-        set u 0
-        while {$u < $row_units} {
-            set net [lindex $nets $u $side]
-            set v $u
-            while {$v + 1 < $row_units && [lindex $nets [expr {$v + 1}] $side] eq $net \
-                       && ($r == $centre_row || ($v + 1) % $group_size != 0)} {
-                incr v
-            }
+        foreach run [net_runs $r $side] {
+            lassign $run u v net
             if {$net eq "vdd"} {
                 for {set w $u} {$w <= $v} {incr w} {
                     if {$side == 0} {
@@ -342,7 +346,6 @@ proc active_row {r base} {
             } else {
                 bottom_li [unit_x $u] [unit_x $v] $base
             }
-            set u [expr {$v + 1}]
         }
     }
 }
