@@ -62,7 +62,7 @@ $(BUILD)/layout/tidal_array.gds: layout/tidal_array.tcl
 	@grep -q "^tidal_array written" $(BUILD)/layout/magic.log && test -s $@ || { cat $(BUILD)/layout/magic.log; rm -f $@; echo "magic failed on $<"; exit 1; }
 
 # The models configuration simulates this extraction, with the parallel units
-# of each group merged into one device, to keep a whole-circuit run within its
+# of each source merged into one device, to keep a whole-circuit run within its
 # CPU budget.
 $(BUILD)/layout/tidal_array_merged.spice: layout/extract_merged.tcl $(BUILD)/layout/tidal_array.gds
 	rm -f $@

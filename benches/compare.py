@@ -37,7 +37,7 @@ STROBE_US     = tuple(start + 2.0 for start in BIT_START_US)
 READ_US       = tuple(strobe + 0.5 for strobe in STROBE_US)
 STOP_US       = READ_US[-1] + 0.1
 
-LOADED_NODES  = ("cal", "ref", "iout", "vbp", "vbc")
+LOADED_NODES  = ("cal", "ref", "iout", "vbc")
 ERROR         = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|"
                            r"Timestep too small|no such vector|failed!", re.M)
 STEP          = re.compile(r"^step (.*)$", re.M)
@@ -112,7 +112,7 @@ echo "step $delta $flag0 $flag1 $flag2 $flag3 $flag4 $&icell $&qlevel{last}"
 """
 
 
-def deck(header, netlist, loads, cascodes=None):
+def deck(header, netlist, loads, cascodes):
     mains = [f"src_m{k}" for k in range(14, -1, -1)]
     array_ports = " ".join(mains + [f"src_l{k}" for k in range(5, -1, -1)] + ["src_x"])
     lines = [
@@ -144,11 +144,9 @@ def deck(header, netlist, loads, cascodes=None):
     # switch, so the compare node can never rise above the cell's source.
     lines += ["", "Idelta 0 src_m0 dc 0", ""]
 
-    cascodes = cascodes or {}
     for k in range(6):
-        lines.append(f"Xsw_l{k} vdd 0 vbc src_l{k} iout 0 cal_reference 0 sel_r tidal_switch "
-                     f"{cascodes.get(f'l{k}', '')}".rstrip())
-    lines.append(f"Xsw_x vdd 0 vbc src_x 0 0 cal_reference 0 sel_r tidal_switch {cascodes.get('x', '')}".rstrip())
+        lines.append(f"Xsw_l{k} vdd 0 vbc src_l{k} iout 0 cal_reference 0 sel_r tidal_switch {cascodes[f'l{k}']}")
+    lines.append(f"Xsw_x vdd 0 vbc src_x 0 0 cal_reference 0 sel_r tidal_switch {cascodes['x']}")
     lines.append("Vprobe_ref cal_reference cal 0")
 
     lines += [

@@ -99,8 +99,8 @@ alter Itest dc = 0
 let gm_us = gm * 1e6
 echo "memory_gm_us = $&gm_us"
 
-* Noise slower than 10 kHz, a tenth of the rate of the per-cell
-* resampling, is left out of both parts.
+* Noise slower than 10 kHz, a fifth of the 50 kHz rate at which the
+* reference is resampled for each cell, is left out of both parts.
 noise v(xcore.xmemory.gate) Itest dec 20 10k 1g
 let sampled_lsb = 3 * gm * onoise_total / lsb
 setplot const
@@ -117,7 +117,7 @@ alter Vsel_r dc = 0
 alter Vsel_m0 dc = $&supply
 op
 noise v(filtered) Itest dec 20 10k 1g
-let integrated_lsb = 3 * onoise_total / 10
+let integrated_lsb = 3 * onoise_total * 1e-9 / lsb
 setplot const
 
 let total_lsb = sqrt(sampled_lsb^2 + integrated_lsb^2)

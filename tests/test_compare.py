@@ -117,6 +117,9 @@ def test_missing_or_garbled_log_fails(broken):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
+CASCODES = {**{f"l{k}": f"wc={k + 1} lc={9 - k}" for k in range(6)}, "x": "wc=1 lc=7.1"}
+
+
 def test_wire_loads_come_from_the_core():
     assert compare.wire_loads(CORE_LOADS) == {"iout": "300f", "cal": "30f", "ref": "30f"}
     with pytest.raises(ValueError):
@@ -137,7 +140,7 @@ def test_cascode_sizes_come_from_the_core():
 
 
 def test_deck_holds_a_real_cell_with_its_trim_and_no_source_on_cal():
-    text = compare.deck("header.spice", "cells.spice", {"cal": "30f", "ref": "30f"})
+    text = compare.deck("header.spice", "cells.spice", {"cal": "30f", "ref": "30f"}, CASCODES)
     assert len(re.findall(r"(?m)^Xsw_m\d+ vdd 0 vbc \S+ iout 0 cal(_cell)? ", text)) == 15
     assert re.search(r"(?m)^Xtrim0 vdd vbp src_m0 ", text)
     sources = re.findall(r"(?m)^I\w+ (\S+) (\S+) ", text)
@@ -159,7 +162,7 @@ def test_trim_bits_follow_the_search_path():
 def test_controls_follow_the_logic_timing():
     assert compare.STROBE_US == (7.0, 10.0, 13.0, 16.0, 19.0)
     assert compare.READ_US == (7.5, 10.5, 13.5, 16.5, 19.5)
-    text = compare.deck("header.spice", "cells.spice", {"cal": "30f", "ref": "30f"})
+    text = compare.deck("header.spice", "cells.spice", {"cal": "30f", "ref": "30f"}, CASCODES)
     tokens = re.search(r"(?m)^Vpreset preset_in 0 PWL\((.*)\)$", text).group(1).split()
     points = list(zip(tokens[0::2], tokens[1::2]))
     high_from = [float(points[k][0].rstrip("u")) for k in range(len(points) - 1)
