@@ -241,3 +241,23 @@ ngspice run of the schematic at typical, unless the entry names another corner.
 :Fix: The hold capacitor is 44 um square (about 4 pF). The estimate is 0.104 to
       0.114 LSB. The sampling time constant is then about 1.2 us, against 4 us of
       sampling from a gate that is already held near its value.
+
+23 Start-up bench operating point
+=================================
+
+:Symptom: signoff noted that the start-up bench's operating point converged only
+          by ngspice's transient fallback.
+:Cause: The bench starts with the supply and the reference at 0 V, where the
+        operating point is singular.
+:Fix: The transient starts from 0 V on every node with uic, which is the state a
+      supply ramp from zero implies. The settling times moved by less than 1 us.
+
+24 Compare bench cascodes
+=========================
+
+:Symptom: After the binary cascodes were resized, the compare bench still built
+          its LSB array and extra source with the MSB cascode, so its reference
+          was not the core's.
+:Cause: The bench wrote its own switch lines without the core's cascode sizes.
+:Fix: The bench reads the sizes of the binary and extra switches from the core
+      netlist and refuses to write a deck without them.

@@ -133,7 +133,7 @@ The project needs the `signoff` command, a sign-off tool installed on the design
 
 ## 8 CPU time
 
-The CI run of this design took 17.6 min of wall time on eight cores and 135.1 min of user+sys CPU time (`time bash .ci/run` on a clean clone, SIGNOFF OPEN for tidal.toml in 16.7 min and SIGNOFF PASS for tidal_array.toml in 0.6 min), so a two-core machine needs about 70 min. An earlier CI run of the same circuits, while other simulations shared the machine, took 23.5 min and 181.6 CPU min. CI aims at 30 min of wall time and about 200 CPU min. One whole-circuit run at tt without mismatch took 3.4 CPU min alone on an idle machine (`signoff sim signoff/tidal.toml whole --corner tt --samples 0 -j 1`), and five tt samples sharing the machine with other runs took 7.9 CPU min each. On the full extraction of the drawn array one such run took 20.7 CPU min, which is why the benches use the merged extraction.
+The last CI run of this design took 26.2 min of wall time on eight cores and 202.6 min of user+sys CPU time (`time bash .ci/run` on a clean clone, SIGNOFF OPEN for tidal.toml in 25.0 min and SIGNOFF PASS for tidal_array.toml in 0.9 min), so a two-core machine needs about 100 min. Two earlier CI runs of the same circuits, which printed the same figures, took 17.6 min and 135.1 CPU min on an idle machine and 23.5 min and 181.6 CPU min with other simulations sharing it, so the CPU time moves by half with the load on the host. CI aims at 30 min of wall time and about 200 CPU min, which the last run reached. The 15 whole-circuit runs and the 15 compare runs take most of it. One whole-circuit run at tt without mismatch took 3.4 CPU min alone on an idle machine (`signoff sim signoff/tidal.toml whole --corner tt --samples 0 -j 1`), and five tt samples sharing the machine with other runs took 7.9 CPU min each. On the full extraction of the drawn array one such run took 20.7 CPU min, which is why the benches use the merged extraction.
 
 The simulated whole circuit contains 854 MOSFET instances (15 trim DACs of 30, 22 switch cells of 14, the merged array of 34, bias 19, memory 20 and comparator 23) and 6 MIM capacitors. The drawn array holds 1,155 unit devices, 975 of them active and 180 dummies.
 
