@@ -18,24 +18,35 @@ CORE = ROOT / "spice" / "tidal_core.spice"
 # Reference, search and timing
 # ------------------------------------------------------------------------------
 REFERENCE_LSB = 64.125      # LSB array of 63 and extra source of 1.125
-BRACKET_LSB   = 0.5         # either side of the predicted threshold
-HALVINGS      = 6           # 1 LSB / 2**6 = 0.016 LSB
 RESOLUTION    = 0.02
-
-# Trim codes of the five decisions: the search path of a cell that sits at
-# the threshold on its last bit, so three railed bits come before it.
-CODES         = (16, 24, 20, 18, 17)
-EXPECTED      = (0, 1, 1, 1)
-
-# Logic timing on a 1 MHz clock (us): sample opens on a rising edge, the
-# swap and every trim change fall on a falling edge.
 EDGE_US       = 0.005
-SAMPLE_END_US = 4.0
-SWAP_US       = 4.5
-BIT_START_US  = tuple(5.0 + 3.0 * bit for bit in range(5))
-STROBE_US     = tuple(start + 2.0 for start in BIT_START_US)
-READ_US       = tuple(strobe + 0.5 for strobe in STROBE_US)
-STOP_US       = READ_US[-1] + 0.1
+
+
+class Plan:
+    """Decision sequence and search of one compare deck.
+
+    Times follow the logic on a 1 MHz clock (us): sample opens on a rising
+    edge, the swap and every trim change fall on a falling edge.
+    """
+
+    def __init__(self, codes, bracket, halvings):
+        self.codes         = tuple(codes)
+        self.bracket       = bracket
+        self.halvings      = halvings
+        self.expected      = tuple(1 if later < earlier else 0
+                                   for earlier, later in zip(self.codes, self.codes[1:]))
+        self.sample_end_us = 4.0
+        self.swap_us       = 4.5
+        self.bit_start_us  = tuple(5.0 + 3.0 * bit for bit in range(len(self.codes)))
+        self.strobe_us     = tuple(start + 2.0 for start in self.bit_start_us)
+        self.read_us       = tuple(strobe + 0.5 for strobe in self.strobe_us)
+        self.stop_us       = self.read_us[-1] + 0.1
+
+
+# The bench's own plan: the search path of a cell that sits at the threshold
+# on its last bit, so three railed bits come before it. A bracket of 0.5 LSB
+# either side of the predicted threshold halved six times leaves 0.016 LSB.
+FIVE_DECISIONS = Plan(codes=(16, 24, 20, 18, 17), bracket=0.5, halvings=6)
 
 LOADED_NODES  = ("cal", "ref", "iout", "vbc")
 ERROR         = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|"
@@ -81,38 +92,39 @@ def pwl(name, changes, start=0):
     return [f"V{name} {name}_in 0 PWL({' '.join(points)})", f"R{name} {name}_in {name} 1k"]
 
 
-def trim_changes(bit):
-    """Toggle times of trim bit `bit` over the five decisions."""
-    starts = (0.0,) + READ_US[:-1]
-    levels = [(code >> bit) & 1 for code in CODES]
-    changes = [starts[k] for k in range(1, len(CODES)) if levels[k] != levels[k - 1]]
+def trim_changes(bit, plan):
+    """Toggle times of trim bit `bit` over the decisions of the plan."""
+    starts = (0.0,) + plan.read_us[:-1]
+    levels = [(code >> bit) & 1 for code in plan.codes]
+    changes = [starts[k] for k in range(1, len(plan.codes)) if levels[k] != levels[k - 1]]
     return levels[0], changes
 
 
-def decision(delta):
-    """Control lines of one five-decision run with the injected delta (LSB) in set variable delta."""
-    reads = "\n".join(f"meas tran qlevel{k} find v(q) at={time}u" for k, time in enumerate(READ_US))
+def decision(delta, plan):
+    """Control lines of one run with the injected delta (LSB) in set variable delta."""
+    reads = "\n".join(f"meas tran qlevel{k} find v(q) at={time}u" for k, time in enumerate(plan.read_us))
     flags = "\n".join(f"""if qlevel{k} > half
   set flag{k} = 1
 else
   set flag{k} = 0
-end""" for k in range(len(READ_US)))
-    last = len(READ_US) - 1
+end""" for k in range(len(plan.read_us)))
+    last = len(plan.read_us) - 1
+    listed = " ".join(f"$flag{k}" for k in range(len(plan.read_us)))
     return f"""set delta = {delta}
 let current = $delta * $lsb
 alter Idelta dc = $&current
-tran 50n {STOP_US:.2f}u 0 100n
+tran 50n {plan.stop_us:.2f}u 0 100n
 {reads}
-meas tran icell avg i(Vprobe_cell) from={BIT_START_US[-1]}u to={STROBE_US[-1]}u
-meas tran iref avg i(Vprobe_ref) from={SAMPLE_END_US - 1}u to={SAMPLE_END_US}u
+meas tran icell avg i(Vprobe_cell) from={plan.bit_start_us[-1]}u to={plan.strobe_us[-1]}u
+meas tran iref avg i(Vprobe_ref) from={plan.sample_end_us - 1}u to={plan.sample_end_us}u
 let half = v(vdd)[0] / 2
 {flags}
 set flag = $flag{last}
-echo "step $delta $flag0 $flag1 $flag2 $flag3 $flag4 $&icell $&qlevel{last}"
+echo "step $delta {listed} $&icell $&qlevel{last}"
 """
 
 
-def deck(header, netlist, loads, cascodes):
+def deck(header, netlist, loads, cascodes, plan=FIVE_DECISIONS):
     mains = [f"src_m{k}" for k in range(14, -1, -1)]
     array_ports = " ".join(mains + [f"src_l{k}" for k in range(5, -1, -1)] + ["src_x"])
     lines = [
@@ -158,23 +170,23 @@ def deck(header, netlist, loads, cascodes):
     lines += [f"Cw_{node} {node} 0 {value}" for node, value in loads.items()]
 
     # control lines
-    presets = [SWAP_US]
-    for read in READ_US[:-1]:
+    presets = [plan.swap_us]
+    for read in plan.read_us[:-1]:
         presets.append(read)
     preset_changes = []
     for time in presets:
         preset_changes += [time, time + 0.5]
     strobe_changes = []
-    for strobe in STROBE_US:
+    for strobe in plan.strobe_us:
         strobe_changes += [strobe, strobe + 0.5]
     lines += [""]
-    lines += pwl("sample", [SAMPLE_END_US], start=1)
-    lines += pwl("sel_r", [SWAP_US], start=1)
-    lines += pwl("sel_cell", [SWAP_US])
+    lines += pwl("sample", [plan.sample_end_us], start=1)
+    lines += pwl("sel_r", [plan.swap_us], start=1)
+    lines += pwl("sel_cell", [plan.swap_us])
     lines += pwl("preset", preset_changes)
     lines += pwl("strobe", strobe_changes)
     for bit in range(5):
-        start, changes = trim_changes(bit)
+        start, changes = trim_changes(bit, plan)
         lines += pwl(f"t{bit}", changes, start=start)
         lines += pwl(f"tb{bit}", changes, start=1 - start)
 
@@ -186,30 +198,30 @@ def deck(header, netlist, loads, cascodes):
         "",
         "* first run at zero delta: reference and the predicted threshold",
         "set lsb = 0",
-        decision(0),
+        decision(0, plan),
         "let lsb_value = iref / " + f"{REFERENCE_LSB}",
         "set lsb = \"$&lsb_value\"",
         'echo "reference_a $&iref"',
         "let predicted = (iref - icell) / lsb_value",
-        f"let low_value = predicted - {BRACKET_LSB}",
-        f"let high_value = predicted + {BRACKET_LSB}",
+        f"let low_value = predicted - {plan.bracket}",
+        f"let high_value = predicted + {plan.bracket}",
         "set low = \"$&low_value\"",
         "set high = \"$&high_value\"",
         "destroy all",
         "",
         "* bracket, then bisection by count where the ends differ",
-        decision("$low"),
+        decision("$low", plan),
         "set low_flag = $flag",
         "destroy all",
-        decision("$high"),
+        decision("$high", plan),
         "set high_flag = $flag",
         "destroy all",
         "if $low_flag = 0",
         "  if $high_flag = 1",
-        f"    repeat {HALVINGS}",
+        f"    repeat {plan.halvings}",
         "      let middle = ($low + $high) / 2",
         "      set middle = \"$&middle\"",
-        indent(decision("$middle"), 6),
+        indent(decision("$middle", plan), 6),
         "      if $flag = 1",
         "        set high = $middle",
         "      else",
@@ -232,7 +244,7 @@ def indent(text, spaces):
 # ------------------------------------------------------------------------------
 # Results
 # ------------------------------------------------------------------------------
-def read_log(text):
+def read_log(text, plan=FIVE_DECISIONS):
     """Reference current (A) and the runs [(delta, flags, cell current)] of one deck."""
     if ERROR.search(text):
         raise ValueError(f"ngspice failed: {ERROR.search(text).group(0).strip()}")
@@ -244,20 +256,21 @@ def read_log(text):
         raise ValueError(f"reference current {reference} is not positive")
 
     runs = []
+    decisions = len(plan.codes)
     for line in STEP.findall(text):
         fields = line.split()
-        if len(fields) != 3 + len(CODES) or any(flag not in ("0", "1") for flag in fields[1:1 + len(CODES)]):
+        if len(fields) != 3 + decisions or any(flag not in ("0", "1") for flag in fields[1:1 + decisions]):
             raise ValueError(f"garbled run: {line}")
         delta, cell, level = float(fields[0]), float(fields[-2]), float(fields[-1])
         if not (np.isfinite(delta) and np.isfinite(cell) and np.isfinite(level)):
             raise ValueError(f"garbled run: {line}")
-        runs.append((delta, tuple(int(flag) for flag in fields[1:1 + len(CODES)]), cell))
+        runs.append((delta, tuple(int(flag) for flag in fields[1:1 + decisions]), cell))
     if len(runs) < 3:
         raise ValueError("the deck made fewer than three runs")
     return reference, runs
 
 
-def threshold(runs, reference):
+def threshold(runs, reference, plan=FIVE_DECISIONS):
     """Net threshold (LSB) of the last decision, from the closest runs on either side of the flip.
 
     Returns None where no run flipped. The threshold is the cell current at
@@ -275,9 +288,9 @@ def threshold(runs, reference):
     if (high[0] - low[0]) > RESOLUTION:
         raise ValueError(f"bracket {high[0] - low[0]:.4f} LSB is wider than {RESOLUTION} LSB")
     for run in (low, high):
-        if run[1][:-1] != EXPECTED:
+        if run[1][:-1] != plan.expected:
             raise ValueError(f"earlier decisions {run[1][:-1]} at delta {run[0]:.4f} LSB, "
-                             f"expected {EXPECTED} for codes {CODES[:-1]}")
+                             f"expected {plan.expected} for codes {plan.codes[:-1]}")
     return ((low[2] + high[2]) / 2 - reference) / lsb
 
 

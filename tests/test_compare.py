@@ -150,18 +150,24 @@ def test_deck_holds_a_real_cell_with_its_trim_and_no_source_on_cal():
 
 
 def test_trim_bits_follow_the_search_path():
+    plan = compare.FIVE_DECISIONS
     for bit in range(5):
-        start, changes = compare.trim_changes(bit)
+        start, changes = compare.trim_changes(bit, plan)
         levels = [start]
-        for code in compare.CODES[1:]:
+        for code in plan.codes[1:]:
             levels.append((code >> bit) & 1)
-        assert start == (compare.CODES[0] >> bit) & 1
+        assert start == (plan.codes[0] >> bit) & 1
         assert len(changes) == sum(levels[k] != levels[k - 1] for k in range(1, len(levels)))
 
 
+def test_expected_decisions_follow_the_codes():
+    assert compare.FIVE_DECISIONS.expected == (0, 1, 1, 1)
+    assert compare.Plan(codes=(16,), bracket=0.15, halvings=4).expected == ()
+
+
 def test_controls_follow_the_logic_timing():
-    assert compare.STROBE_US == (7.0, 10.0, 13.0, 16.0, 19.0)
-    assert compare.READ_US == (7.5, 10.5, 13.5, 16.5, 19.5)
+    assert compare.FIVE_DECISIONS.strobe_us == (7.0, 10.0, 13.0, 16.0, 19.0)
+    assert compare.FIVE_DECISIONS.read_us == (7.5, 10.5, 13.5, 16.5, 19.5)
     text = compare.deck("header.spice", "cells.spice", {"cal": "30f", "ref": "30f"}, CASCODES)
     tokens = re.search(r"(?m)^Vpreset preset_in 0 PWL\((.*)\)$", text).group(1).split()
     points = list(zip(tokens[0::2], tokens[1::2]))
