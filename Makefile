@@ -15,10 +15,16 @@ all: rtl netlists layout
 # ------------------------------------------------------------------------------
 RTL := rtl/tidal_cal.sv rtl/tidal_cosim.sv
 
-rtl: $(BUILD)/tidal_cosim.vvp
+rtl: $(BUILD)/tidal_cosim.vvp $(BUILD)/model_tb.vvp
 
 $(BUILD)/tidal_cosim.vvp: $(RTL) | $(BUILD)
 	iverilog -g2012 -o $@ -s tidal_cosim $(RTL)
+
+# The real-number model with the logic, for the model and match benches
+MODEL := rtl/tidal_cal.sv rtl/tidal_model.sv benches/model_tb.sv
+
+$(BUILD)/model_tb.vvp: $(MODEL) | $(BUILD)
+	iverilog -g2012 -o $@ -s model_tb $(MODEL)
 
 # ------------------------------------------------------------------------------
 # Leaf netlists
