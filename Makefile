@@ -6,7 +6,7 @@ BUILD  := build
 VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl netlists layout picture test logic reset venv crossings clean
+.PHONY: all rtl netlists layout picture test logic reset venv crossings flow clean
 
 all: rtl netlists layout
 
@@ -90,6 +90,13 @@ logic: $(BUILD)/tb_tidal_cal.vvp
 reset: $(BUILD)/tb_reset.vvp
 	@vvp -n $< | tee $(BUILD)/reset.log | grep -v "finish called"
 	@grep -q "^unknown_outputs = [0-9]*$$" $(BUILD)/reset.log
+
+# ------------------------------------------------------------------------------
+# Place and route of the calibration logic
+# ------------------------------------------------------------------------------
+flow:
+	@mkdir -p $(BUILD)/flow
+	SIGNOFF_DIR=$(BUILD)/flow python3 flow/run.py
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -1,0 +1,7 @@
+# ==============================================================================
+# padding.tcl  Placement padding around tie cells
+# ==============================================================================
+
+# conb_1 beside some cells breaks npc.2 in the GDS, so it gets a site of
+# padding on each side before every legalisation.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1
