@@ -34,14 +34,7 @@ export PLACE_DENSITY     = 0.50
 # ------------------------------------------------------------------------------
 # Timing repair
 # ------------------------------------------------------------------------------
-# The stock repair after clock tree synthesis is replaced by the same repair in
-# POST_CTS_TCL, after the SDC is read again with the tree built. SDC_FILE is
-# not exported to that stage, so the path goes under a name of its own.
-export HOLD_SLACK_MARGIN      = 0.1
-export SETUP_SLACK_MARGIN     = 0.0
-export SKIP_CTS_REPAIR_TIMING = 1
-export TIDAL_SDC              = $(SDC_FILE)
-export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+export HOLD_SLACK_MARGIN = 0.1
 
 # ------------------------------------------------------------------------------
 # Legalisation padding
@@ -54,5 +47,4 @@ export PRE_GLOBAL_ROUTE_TCL             = $(FLOW_DIR)/padding.tcl
 # ------------------------------------------------------------------------------
 # Routing
 # ------------------------------------------------------------------------------
-export OR_SEED  = 17
-export USE_FILL = 1
+export OR_SEED = 17

@@ -22,8 +22,8 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # Both neighbours (the analog core and the register file) launch and capture on
-# clk. The minimum delays of zero take no credit for their clock-to-output
-# time, so hold is met with the neighbour clocked ahead of this block's tree.
+# clk. Minimum delays of zero take no credit for a neighbour's clock latency or
+# clock-to-output delay.
 set_input_delay  -clock clk -max [expr {0.2 * $period}] $data_inputs
 set_input_delay  -clock clk -min 0.0                    $data_inputs
 set_output_delay -clock clk -max [expr {0.2 * $period}] [all_outputs]
@@ -31,7 +31,7 @@ set_output_delay -clock clk -min 0.0                    [all_outputs]
 
 # rst_n is asserted and released without regard to clk. Its release changes no
 # register but the first stage of the start synchroniser and the code
-# register, so only a bound on its spread through the tree is kept.
+# register, so only a bound on the reset net's delay is kept.
 set_max_delay 20.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
