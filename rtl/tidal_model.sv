@@ -118,8 +118,10 @@ module tidal_model (
     return total * scale();
   endfunction
 
+  // A reduction XOR goes unknown on any x or z bit. Icarus's $isunknown reads
+  // stale bits past the end of a wide concatenation and can flag a known one.
   function automatic bit controls_valid();
-    return !$isunknown({on_m, sel_m, on_l, sel_r, sample, preset, strobe, trim, trim_b})
+    return (^{on_m, sel_m, on_l, sel_r, sample, preset, strobe, trim, trim_b}) !== 1'bx
            && (trim ^ trim_b) == {CELLS*TRIM_BITS{1'b1}}
            && (on_m & sel_m) == '0
            && !(sel_r && on_l != '0);
@@ -154,7 +156,7 @@ module tidal_model (
   // The figures hold at the supply of the parameter file alone, so iout
   // reads NaN more than 1 % away from it.
   always @(on_m, sel_m, on_l, sel_r, trim, trim_b, vout, vdd, vss, iref, reloaded) begin
-    if (!loaded || $isunknown({on_m, sel_m, on_l, sel_r, trim, trim_b})
+    if (!loaded || (^{on_m, sel_m, on_l, sel_r, trim, trim_b}) === 1'bx
         || (vdd - vss) < 0.99 * vdd_nominal || (vdd - vss) > 1.01 * vdd_nominal)
       iout = 0.0 / 0.0;
     else
