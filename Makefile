@@ -6,7 +6,7 @@ BUILD  := build
 VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl netlists layout picture test logic reset venv crossings clean
+.PHONY: all rtl netlists layout picture test logic logic-model reset venv crossings clean
 
 all: rtl netlists layout
 
@@ -92,6 +92,18 @@ $(BUILD)/tb_%.vvp: rtl/tidal_cal.sv tests/rtl/tb_%.sv | $(BUILD)
 logic: $(BUILD)/tb_tidal_cal.vvp
 	vvp -n $< | tee $(BUILD)/logic.log
 	@grep -q "^logic failures = 0$$" $(BUILD)/logic.log
+
+# The model bench compiles from source on every run and writes its own
+# parameter file. It exits non-zero only when the simulation stops without
+# its result line, so that a failing check reaches the figure.
+LOGIC_MODEL := rtl/tidal_cal.sv rtl/tidal_model.sv tests/rtl/tb_logic.sv
+
+logic-model: | $(BUILD)
+	iverilog -g2012 -o $(BUILD)/tb_logic.vvp -s tb_logic $(LOGIC_MODEL)
+	@vvp -n $(BUILD)/tb_logic.vvp +parameters=$(BUILD)/tb_logic.par > $(BUILD)/tb_logic.log 2>&1; \
+	    status=$$?; grep -v "finish called" $(BUILD)/tb_logic.log; \
+	    test $$status -eq 0 || { echo "vvp exit $$status"; exit 1; }
+	@grep -q "^failures = [0-9][0-9]*$$" $(BUILD)/tb_logic.log || { echo "no failures line in $(BUILD)/tb_logic.log"; exit 1; }
 
 reset: $(BUILD)/tb_reset.vvp
 	@vvp -n $< | tee $(BUILD)/reset.log | grep -v "finish called"
