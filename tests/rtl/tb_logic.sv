@@ -311,10 +311,10 @@ module tb_logic;
     bit_index = strobes % TRIM_BITS;
     strobes++;
 
-    if (!calibrating || cell_index >= CELLS)
-      if (!passes(1'b0))
-        report($sformatf("strobe %0d outside a calibration", strobes));
-    else begin
+    if (!calibrating || cell_index >= CELLS) begin
+      void'(passes(1'b0));
+      report($sformatf("strobe %0d outside a calibration", strobes));
+    end else begin
       expected_sel = 15'd1 << cell_index;
       if (!passes(sel_m === expected_sel && sel_r === 1'b0))
         report($sformatf("cell %0d bit %0d: sel_m %h sel_r %b at the strobe", cell_index, 4 - bit_index, sel_m, sel_r));
