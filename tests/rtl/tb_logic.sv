@@ -307,7 +307,7 @@ module tb_logic;
     bit          expected_q;
     logic [14:0] expected_sel;
 
-    cell_index      = strobes / TRIM_BITS;
+    cell_index = strobes / TRIM_BITS;
     bit_index = strobes % TRIM_BITS;
     strobes++;
 
