@@ -6,7 +6,7 @@ BUILD  := build
 VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl netlists layout picture test logic logic-model reset venv crossings flow clean
+.PHONY: all rtl netlists layout picture plots test logic logic-model reset venv crossings flow clean
 
 all: rtl netlists layout
 
@@ -130,6 +130,27 @@ test: logic $(PYTHON)
 
 $(BUILD):
 	mkdir -p $@
+
+# ------------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# ------------------------------------------------------------------------------
+# The plots are committed, so they are redrawn only on request, from the run
+# folders of the last `signoff run signoff/tidal.toml`. matplotlib lives in a
+# virtual environment of its own, because no bench needs it.
+PLOT_VENV   := $(BUILD)/plot-venv
+PLOT_PYTHON := $(PLOT_VENV)/bin/python
+SIGNOFF_RUN ?= $(BUILD)/signoff/tidal/spec
+PLOT_SAMPLE ?= tt_sample_1
+
+$(PLOT_PYTHON): | $(BUILD)
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_PYTHON) -m pip install --quiet numpy matplotlib
+
+plots: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) scripts/plot_model.py $(SIGNOFF_RUN)/model/$(PLOT_SAMPLE)/model_tb.log \
+	    --title "Model at tt, $(PLOT_SAMPLE) of signoff run signoff/tidal.toml" --out doc/inl_model_tt.png
+	$(PLOT_PYTHON) scripts/plot_calibration.py $(SIGNOFF_RUN)/whole/$(PLOT_SAMPLE) --work $(BUILD)/trace \
+	    --title "Whole circuit at tt, $(PLOT_SAMPLE): calibration of cells 0 and 1" --out doc/calibration_tt.png
 
 # ------------------------------------------------------------------------------
 # Crossings, outside CI

@@ -302,11 +302,13 @@ N 3160 420 3260 420 {lab=d4}
 C {devices/lab_pin.sym} 3260 420 0 1 {name=l119 sig_type=std_logic lab=d4}
 N 3160 450 3260 450 {lab=vdd}
 C {devices/lab_pin.sym} 3260 450 0 1 {name=l120 sig_type=std_logic lab=vdd}
-T {half-step offset, eight units in series for 1.25 nA,
+T {offset, three units in series for about 3.4 nA (0.34 LSB),
 always on. It moves the needed trim of a typical cell
-half a step off a code boundary (without it the needed
-trim at typical sat within 0.005 LSB of code 16, so
-every cell's first decision was a tie).} 3460 -200 0 0 0.3 0.3 {layer=11}
+off a code boundary, to 0.18 and 0.08 LSB from codes 14
+and 15 (without it the needed trim at typical sat within
+0.005 LSB of code 16, so every cell's first decision was
+a tie). A longer stack for half a step doubled the CPU
+time of a whole-circuit run.} 3460 -200 0 0 0.3 0.3 {layer=11}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 120 0 0 {name=MO0 model=pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
 C {devices/lab_pin.sym} 3620 90 0 1 {name=l125 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 3580 120 0 0 {name=l126 sig_type=std_logic lab=vbp}
@@ -320,30 +322,5 @@ C {devices/lab_pin.sym} 3620 230 0 1 {name=l132 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 340 0 0 {name=MO2 model=pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
 C {devices/lab_pin.sym} 3620 310 0 1 {name=l133 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 3580 340 0 0 {name=l134 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 3620 370 0 1 {name=l135 sig_type=std_logic lab=o3}
+C {devices/lab_pin.sym} 3620 370 0 1 {name=l135 sig_type=std_logic lab=src}
 C {devices/lab_pin.sym} 3620 340 0 1 {name=l136 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 450 0 0 {name=MO3 model=pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
-C {devices/lab_pin.sym} 3620 420 0 1 {name=l137 sig_type=std_logic lab=o3}
-C {devices/lab_pin.sym} 3580 450 0 0 {name=l138 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 3620 480 0 1 {name=l139 sig_type=std_logic lab=o4}
-C {devices/lab_pin.sym} 3620 450 0 1 {name=l140 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 560 0 0 {name=MO4 model=pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
-C {devices/lab_pin.sym} 3620 530 0 1 {name=l141 sig_type=std_logic lab=o4}
-C {devices/lab_pin.sym} 3580 560 0 0 {name=l142 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 3620 590 0 1 {name=l143 sig_type=std_logic lab=o5}
-C {devices/lab_pin.sym} 3620 560 0 1 {name=l144 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 670 0 0 {name=MO5 model=pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
-C {devices/lab_pin.sym} 3620 640 0 1 {name=l145 sig_type=std_logic lab=o5}
-C {devices/lab_pin.sym} 3580 670 0 0 {name=l146 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 3620 700 0 1 {name=l147 sig_type=std_logic lab=o6}
-C {devices/lab_pin.sym} 3620 670 0 1 {name=l148 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 780 0 0 {name=MO6 model=pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
-C {devices/lab_pin.sym} 3620 750 0 1 {name=l149 sig_type=std_logic lab=o6}
-C {devices/lab_pin.sym} 3580 780 0 0 {name=l150 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 3620 810 0 1 {name=l151 sig_type=std_logic lab=o7}
-C {devices/lab_pin.sym} 3620 780 0 1 {name=l152 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3600 890 0 0 {name=MO7 model=pfet_01v8 W=0.5 L=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
-C {devices/lab_pin.sym} 3620 860 0 1 {name=l153 sig_type=std_logic lab=o7}
-C {devices/lab_pin.sym} 3580 890 0 0 {name=l154 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 3620 920 0 1 {name=l155 sig_type=std_logic lab=src}
-C {devices/lab_pin.sym} 3620 890 0 1 {name=l156 sig_type=std_logic lab=vdd}

@@ -72,8 +72,9 @@ marked open names what must still be built or run.
      - high
      - Every control is active high at the core's ports, and each logic output
        enters through a non-inverting driver of two inverters.
-     - Whole bench, rows function_tt, function and dnl_trim. Open: the logic bench
-       around the real-number model, which is not built yet.
+     - Whole bench, rows function_tt, function and dnl_trim. Logic bench around the
+       real-number model (row logic_bench), which takes the core's polarities and
+       checks the output current of every code through the model.
    * - DR6
      - Strobe and decision on the same rising edge make each bit use the previous
        decision, because q settles after the flops sample. A needed trim of
@@ -82,7 +83,8 @@ marked open names what must still be built or run.
      - The strobe rises on a rising edge, and q is read, the trim updated and the
        presets closed on the following falling edge.
      - RTL testbench tests/rtl/tb_tidal_cal.sv, which checks the schedule every half
-       cycle against a comparator model whose q arrives late. Whole bench.
+       cycle against a comparator model whose q arrives late. Logic bench around the
+       real-number model, with q 400 ns after the strobe. Whole bench.
    * - DR7
      - The CPU budget left out the real device count, the extracted array and the
        reruns of planted faults. A whole run then costs about 25 CPU minutes and CI
@@ -102,8 +104,9 @@ marked open names what must still be built or run.
      - high
      - The model's search uses the net threshold of the compare path, found at each
        corner and sample by bisecting an injected current to 0.02 LSB.
-     - Compare-path bench (row compare_threshold). Open: the real-number model and
-       row model_match.
+     - Compare-path bench (row compare_threshold). Model bench, which bisects the
+       first decision's threshold at every corner and sample. Match bench (row
+       model_match), and DR19 below.
    * - DR9
      - The DNL budget had no line for the trim carry step, frozen noise or preset
        release. Added linearly the errors reached 0.62 to 0.74 LSB.
@@ -255,3 +258,34 @@ integration. The noise bench estimates it from .noise at fixed operating points
 and the project row noise_estimate holds it to the 0.12 LSB budget line at 3 sigma
 at every corner. The first estimate, with a 2 pF hold capacitor, was 0.122 to
 0.134 LSB, so the hold capacitor was doubled to about 4 pF.
+
+5 Model and match
+=================
+
+Building the real-number model from block simulations found one more case, which
+carries on the numbering. It is listed in the following table with the change made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - DR19
+     - In the model bench's operating points at typical without mismatch, the
+       needed trim (64.146 less 60.002 LSB, so 4.145 LSB) sat within 0.005 LSB of trim code 16 (4.140 LSB), because a stack
+       of four units carries about 3.5 % more than a quarter unit in the kit's
+       models. Every cell's first decision was then a tie, decided by the compare
+       path's threshold of about 0.01 LSB and by numerical error. A model off by
+       0.005 LSB would flip all 15 cells together, 3.9 LSB at code 960.
+     - high
+     - Each trim DAC holds an always-on stack of eight units in series (1.25 nA,
+       half a step) into its cell. The needed trim at typical moves to mid-step
+       between codes 15 and 16 (0.13 LSB from each), and the reference, so the
+       centring of the trimmed cells on 64 LSB, is unchanged.
+     - Model bench, which prints closest_decision_lsb (0.117 LSB in the match
+       bench's run at typical without mismatch). Match bench, row model_match.
+

@@ -261,3 +261,83 @@ ngspice run of the schematic at typical, unless the entry names another corner.
 :Cause: The bench wrote its own switch lines without the core's cascode sizes.
 :Fix: The bench reads the sizes of the binary and extra switches from the core
       netlist and refuses to write a deck without them.
+
+25 Operating points of the model bench
+======================================
+
+:Symptom: Every operating point of the core with its sources on probes took about
+          400 Newton iterations and 1.6 s, and a DC sweep was no faster per point.
+:Cause: With every switch's cal terminal on a probe, the compare node and its
+        replica were left to the memory and comparator alone and floated in DC, so
+        ngspice fell back to gmin stepping at every point.
+:Fix: The probed core leaves out the memory, the comparator and the wire loads.
+      They are the last instances of the core, so every source keeps its mismatch
+      draw. An operating point now takes about 60 iterations and 0.5 s.
+
+26 Transient characterisation of the trim DAC
+=============================================
+
+:Symptom: With the trim code stepped every microsecond in one transient, trim code
+          16 read 3.89 LSB against 4.14 LSB from operating points, and the cell
+          current swung by 5 nA every half microsecond.
+:Cause: A step limit of 50 to 100 ns made the trapezoidal rule ring, and the trim
+        stacks' inner nodes, charged by nanoamps, settle over microseconds. With a
+        20 ns limit a bit still read 0.02 LSB short 2 us after switching.
+:Fix: The model bench takes the currents from operating points.
+
+27 Trim stack width
+===================
+
+:Symptom: A trim stack at W = 0.485 um carried 2.4 % more current than at 0.5 um,
+          and one at W = 0.52 um gave a trim step of 0.240 LSB at 0 C and 0.266 LSB
+          at 70 C against 0.256 and 0.263 LSB at 0.5 um.
+:Cause: The kit's narrow-width behaviour near W = 0.5 um at L = 20 um.
+:Fix: The trim units keep the array unit's W = 0.5 um, and DR19 is met with an
+      always-on half-step stack instead.
+
+28 String parameters in Icarus
+==============================
+
+:Symptom: The model read no parameter and vvp printed operand width errors.
+:Cause: A case statement on a string variable compares wrongly in Icarus 13.
+:Fix: The parameter names are compared with if and else.
+
+29 Model controls before reset
+==============================
+
+:Symptom: The model counted invalid controls at the first clock edge of its bench,
+          and at edges where flops and gates changed in the same time step.
+:Cause: The logic's flops are unknown until rst_n falls, and a check at each change
+        saw a half-settled edge.
+:Fix: The benches start rst_n high and drop it, and the model checks its controls a
+      picosecond after each change.
+
+30 Unknown bits in a wide concatenation
+=======================================
+
+:Symptom: In the logic bench the model's iout read NaN and its control-error count
+          rose, with every control known, after a long message had been printed.
+:Cause: Icarus's $isunknown tests whole 32-bit words of a concatenation without
+        masking the bits past its end, and those bits come from a buffer that
+        formatted strings also use.
+:Fix: The model tests its controls with a reduction XOR against x.
+
+31 Routing check after extraction
+=================================
+
+:Symptom: The flow's router ended with no violation, but drt::check_drc on the final
+          design found 2,454 in the same OpenROAD session.
+:Cause: The check ran after the Liberty, the SDC and the extracted parasitics had
+        been loaded.
+:Fix: The flow script runs check_drc and check_antennas first in the session, right
+      after the design is read. Both find no violation.
+
+32 Strobe checks of the logic bench
+===================================
+
+:Symptom: A planted slip that reads q on the strobe's own edge passed the logic
+          bench.
+:Cause: A dangling else bound every per-strobe check to the wrong branch, so none
+        ran.
+:Fix: The checks have their own begin and end, and the slip now fails the bench.
+
