@@ -282,10 +282,10 @@ carries on the numbering. It is listed in the following table with the change ma
        path's threshold of about 0.01 LSB and by numerical error. A model off by
        0.005 LSB would flip all 15 cells together, 3.9 LSB at code 960.
      - high
-     - Each trim DAC holds an always-on stack of eight units in series (1.25 nA,
-       half a step) into its cell. The needed trim at typical moves to mid-step
-       between codes 15 and 16 (0.13 LSB from each), and the reference, so the
+     - Each trim DAC holds an always-on stack of three units in series (about
+       3.4 nA, 0.34 LSB) into its cell. The needed trim at typical moves to
+       3.80 LSB, 0.18 and 0.08 LSB from codes 14 and 15. The reference, and so the
        centring of the trimmed cells on 64 LSB, is unchanged.
-     - Model bench, which prints closest_decision_lsb (0.117 LSB in the match
-       bench's run at typical without mismatch). Match bench, row model_match.
+     - Model bench, which prints closest_decision_lsb (0.079 LSB in its run at
+       typical without mismatch). Match bench, row model_match.
 

@@ -341,3 +341,14 @@ ngspice run of the schematic at typical, unless the entry names another corner.
         ran.
 :Fix: The checks have their own begin and end, and the slip now fails the bench.
 
+33 Length of the trim offset
+============================
+
+:Symptom: With an eight-unit stack for half a trim step in every trim DAC, one
+          whole-circuit run at typical took 7.0 CPU minutes against 3.4 before.
+:Cause: Seven inner nodes a cell, each charged by about a nanoamp through L = 20 um
+        gates, took about 60 % more Newton iterations in a 100 us ramp of the core.
+:Fix: The offset is a stack of three units (0.34 LSB), which moves the typical
+      needed trim 0.08 LSB off code 15. The same ramp then took no more iterations
+      than the core without an offset.
+
