@@ -44,9 +44,11 @@ class Plan:
 
 
 # The bench's own plan: the search path of a cell that sits at the threshold
-# on its last bit, so three railed bits come before it. A bracket of 0.5 LSB
-# either side of the predicted threshold halved six times leaves 0.016 LSB.
-FIVE_DECISIONS = Plan(codes=(16, 24, 20, 18, 17), bracket=0.5, halvings=6)
+# on its last bit, so three railed bits come before it. A bracket of 0.075 LSB
+# either side of the predicted threshold halved three times leaves 0.019 LSB.
+# Every threshold found so far lies within 0.03 LSB of the prediction, and one
+# outside the bracket never flips and fails the bench.
+FIVE_DECISIONS = Plan(codes=(16, 24, 20, 18, 17), bracket=0.075, halvings=3)
 
 LOADED_NODES  = ("cal", "ref", "iout", "vbc")
 ERROR         = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|"

@@ -27,10 +27,9 @@ TRIM_BITS  = 5
 CAL_TEMP   = 0.0      # calibration temperature of the drift record
 READ_TEMP  = 70.0     # read temperature of the drift record
 
-# One decision, the first after the hold, bisected from 0.075 LSB either side
-# of the predicted threshold to 0.019 LSB. Every threshold found so far lies
-# within 0.03 LSB of the prediction.
-FIRST_DECISION = compare.Plan(codes=(16,), bracket=0.075, halvings=3)
+# One decision, the first after the hold, with the compare bench's search.
+FIRST_DECISION = compare.Plan(codes=(16,), bracket=compare.FIVE_DECISIONS.bracket,
+                              halvings=compare.FIVE_DECISIONS.halvings)
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|"
                    r"Timestep too small|no such vector|failed!", re.M)
