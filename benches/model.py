@@ -105,8 +105,18 @@ def probe_core(core_text):
 # but the trim stacks settle over microseconds and a 100 ns step rings by
 # several hundredths of an LSB.
 OUTPUT_LEVELS = (0.0, 0.5)
-POINTS        = tuple((code, "cal") for code in (0, 1, 2, 4, 8, 16, 15, 31)) \
-                + tuple((16, level) for level in OUTPUT_LEVELS)
+CAL_POINTS    = tuple((code, "cal") for code in (0, 1, 2, 4, 8, 16))
+CARRY_POINTS  = ((15, "cal"), (31, "cal"))
+OUTPUT_POINTS = tuple((16, level) for level in OUTPUT_LEVELS)
+
+
+def point_plan(temp):
+    """Points at each temperature. The calibration at 0 C never reads the
+    output, so its output ratios are the corner's own."""
+    plan = {float(temp): CAL_POINTS + CARRY_POINTS + OUTPUT_POINTS}
+    plan.setdefault(READ_TEMP, CAL_POINTS + OUTPUT_POINTS)
+    plan.setdefault(CAL_TEMP, CAL_POINTS)
+    return plan
 
 
 def control_sources(ports):
@@ -144,11 +154,11 @@ def core_nodes(ports):
     return " ".join(nodes)
 
 
-def temperature_block(temp, probes):
+def temperature_block(temp, points, probes):
     """Operating points at one temperature; every probe current echoed at each point."""
     lines = [f"option temp = {temp:g}"]
     code_now = None
-    for code, level in POINTS:
+    for code, level in points:
         for bit in range(TRIM_BITS):
             on = (code >> bit) & 1
             if code_now is None or on != (code_now >> bit) & 1:
@@ -169,7 +179,7 @@ def temperature_block(temp, probes):
     return lines
 
 
-def source_deck(header, netlist, core_text, temperatures):
+def source_deck(header, netlist, core_text, plan):
     probe_text, ports, probes = probe_core(core_text)
     lines = [
         "TIDAL model: source currents of the core at each trim code",
@@ -188,8 +198,8 @@ def source_deck(header, netlist, core_text, temperatures):
     lines.append(f"Xcore {core_nodes(ports)} {' '.join(BIAS_LINES)} {' '.join(probes)} tidal_core_probe")
     lines += ["", ".control", "set num_threads=1", "let figure = 0", "op", "let high = v(vdd)", "set high = \"$&high\"",
               "let figure = high", 'echo "point 0 0 supply vdd $&figure"', "destroy all"]
-    for temp in temperatures:
-        lines += temperature_block(temp, probes)
+    for temp, points in plan.items():
+        lines += temperature_block(temp, points, probes)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -209,7 +219,7 @@ def run_ngspice(path, text):
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
-def read_points(log, temperatures):
+def read_points(log, plan):
     """{(temp, code, level, probe): value} from the echoed points, every one required."""
     points = {}
     for line in log.splitlines():
@@ -228,8 +238,8 @@ def read_points(log, temperatures):
         points[key] = value
 
     probes = [f"probe_m{k}" for k in range(CELLS)] + [f"probe_l{b}" for b in range(BITS)] + ["probe_x", "vcmp"]
-    for temp in temperatures:
-        for code, level in POINTS:
+    for temp, expected in plan.items():
+        for code, level in expected:
             for probe in probes:
                 if (float(temp), code, str(level), probe) not in points:
                     raise ValueError(f"no {probe} at {temp:g} C, trim code {code}, level {level}")
@@ -238,35 +248,44 @@ def read_points(log, temperatures):
     return points
 
 
-def parameters(points, temp, threshold_lsb, iref):
-    """The model's parameter lines at one temperature, and the trim DAC's superposition error (A)."""
-    at = lambda code, level, probe: points[(float(temp), code, level, probe)]
+def parameters(points, temp, output_temp, threshold_lsb, iref):
+    """The model's parameter lines at one temperature, with the output ratios of output_temp."""
+    at = lambda code, level, probe: points[(float(output_temp if level != "cal" else temp), code, level, probe)]
     output_low, output_high = (str(level) for level in OUTPUT_LEVELS)
     swing = OUTPUT_LEVELS[1] - OUTPUT_LEVELS[0]
     lines = []
-    superposition = 0.0
     for k in range(CELLS):
         probe = f"probe_m{k}"
         main = at(0, "cal", probe)
         bits = [at(2 ** bit, "cal", probe) - main for bit in range(TRIM_BITS)]
-        for code in (15, 31):
-            summed = main + sum(bits[bit] for bit in range(TRIM_BITS) if (code >> bit) & 1)
-            superposition = max(superposition, abs(at(code, "cal", probe) - summed))
         lines.append(f"main {k} {main:.9e}")
-        lines.append(f"main_ratio {k} {at(16, output_low, probe) / at(16, 'cal', probe):.9f}")
+        lines.append(f"main_ratio {k} {at(16, output_low, probe) / points[(float(output_temp), 16, 'cal', probe)]:.9f}")
         lines.append(f"main_lambda {k} {(at(16, output_low, probe) - at(16, output_high, probe)) / (swing * at(16, output_low, probe)):.9e}")
         lines += [f"trim {TRIM_BITS * k + bit} {bits[bit]:.9e}" for bit in range(TRIM_BITS)]
     for b in range(BITS):
         probe = f"probe_l{b}"
         lines.append(f"bit {b} {at(0, 'cal', probe):.9e}")
-        lines.append(f"bit_ratio {b} {at(16, output_low, probe) / at(16, 'cal', probe):.9f}")
+        lines.append(f"bit_ratio {b} {at(16, output_low, probe) / points[(float(output_temp), 16, 'cal', probe)]:.9f}")
         lines.append(f"bit_lambda {b} {(at(16, output_low, probe) - at(16, output_high, probe)) / (swing * at(16, output_low, probe)):.9e}")
     lines.append(f"extra 0 {at(0, 'cal', 'probe_x'):.9e}")
     lines.append(f"vcal 0 {at(0, 'cal', 'vcmp'):.6f}")
     lines.append(f"threshold_lsb 0 {threshold_lsb:.6f}")
     lines.append(f"iref 0 {iref:.6e}")
     lines.append(f"vdd 0 {points[(0.0, 0, 'supply', 'vdd')]:.6f}")
-    return "\n".join(lines) + "\n", superposition
+    return "\n".join(lines) + "\n"
+
+
+def superposition(points, temp):
+    """Worst difference (A) over the cells between trim codes 15 and 31 and the sum of their bits."""
+    at = lambda code, probe: points[(float(temp), code, "cal", probe)]
+    worst = 0.0
+    for k in range(CELLS):
+        probe = f"probe_m{k}"
+        main = at(0, probe)
+        for code in (15, 31):
+            summed = main + sum(at(2 ** bit, probe) - main for bit in range(TRIM_BITS) if (code >> bit) & 1)
+            worst = max(worst, abs(at(code, probe) - summed))
+    return worst
 
 
 def reference_lsb(points, temp):
@@ -337,23 +356,20 @@ def run_model(folder, files):
 
 def characterise(folder, header, netlist, temp):
     """Block simulations and parameter files at the corner, 0 C and 70 C; returns files and figures."""
-    temperatures = sorted({float(temp), CAL_TEMP, READ_TEMP})
-    log = run_ngspice(folder / "model_sources.sp", source_deck(header, netlist, CORE.read_text(), temperatures))
-    points = read_points(log, temperatures)
+    plan = point_plan(temp)
+    log = run_ngspice(folder / "model_sources.sp", source_deck(header, netlist, CORE.read_text(), plan))
+    points = read_points(log, plan)
     threshold = compare_threshold(folder, header, netlist)
 
     files = {}
-    superposition = 0.0
-    for name, at in (("corner", temp), ("cold", CAL_TEMP), ("hot", READ_TEMP)):
-        text, error = parameters(points, at, threshold, 1e-6)
+    for name, at, output_at in (("corner", temp, temp), ("cold", CAL_TEMP, temp), ("hot", READ_TEMP, READ_TEMP)):
         path = folder / f"model_{name}.par"
-        path.write_text(text)
+        path.write_text(parameters(points, at, output_at, threshold, 1e-6))
         files[name] = path.name
-        superposition = max(superposition, error / reference_lsb(points, at))
     lsb = reference_lsb(points, temp)
     reference = sum(points[(float(temp), 0, "cal", f"probe_l{b}")] for b in range(BITS)) \
         + points[(float(temp), 0, "cal", "probe_x")]
-    return files, {"threshold_lsb": threshold, "superposition_lsb": superposition,
+    return files, {"threshold_lsb": threshold, "superposition_lsb": superposition(points, temp) / lsb,
                    "reference_lsb": reference / lsb}
 
 
