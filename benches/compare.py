@@ -44,11 +44,11 @@ class Plan:
 
 
 # The bench's own plan: the search path of a cell that sits at the threshold
-# on its last bit, so three railed bits come before it. A bracket of 0.075 LSB
-# either side of the predicted threshold halved three times leaves 0.019 LSB.
-# Every threshold found so far lies within 0.03 LSB of the prediction, and one
-# outside the bracket never flips and fails the bench.
-FIVE_DECISIONS = Plan(codes=(16, 24, 20, 18, 17), bracket=0.075, halvings=3)
+# on its last bit, so three railed bits come before it. A bracket of 0.15 LSB
+# either side of the predicted threshold halved four times leaves 0.019 LSB.
+# The thresholds found lie within 0.06 LSB of the prediction, and one outside
+# the bracket never flips and fails the bench.
+FIVE_DECISIONS = Plan(codes=(16, 24, 20, 18, 17), bracket=0.15, halvings=4)
 
 LOADED_NODES  = ("cal", "ref", "iout", "vbc")
 ERROR         = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|"
