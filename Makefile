@@ -149,6 +149,8 @@ $(PLOT_PYTHON): | $(BUILD)
 plots: $(PLOT_PYTHON)
 	$(PLOT_PYTHON) scripts/plot_model.py $(SIGNOFF_RUN)/model/$(PLOT_SAMPLE)/model_tb.log \
 	    --title "Model at tt, $(PLOT_SAMPLE) of signoff run signoff/tidal.toml" --out doc/inl_model_tt.png
+	$(PLOT_PYTHON) scripts/plot_dnl.py $(SIGNOFF_RUN)/whole/tt_sample_*/run.log \
+	    --title "Whole circuit at tt, five samples of signoff run signoff/tidal.toml" --out doc/dnl_msb_tt.png
 	$(PLOT_PYTHON) scripts/plot_calibration.py $(SIGNOFF_RUN)/whole/$(PLOT_SAMPLE) --work $(BUILD)/trace \
 	    --title "Whole circuit at tt, $(PLOT_SAMPLE): calibration of cells 0 and 1" --out doc/calibration_tt.png
 

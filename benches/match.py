@@ -3,7 +3,6 @@
 # match.py  real-number model against the whole circuit, same sample
 # ==============================================================================
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -72,17 +71,10 @@ def worst(differences):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        temp = float(os.environ["SIGNOFF_TEMP"])
-    except KeyError as missing:
-        print(f"match: {missing.args[0]} is not set", file=sys.stderr)
+    environment = model.bench_environment("match")
+    if environment is None:
         return 2
-    except ValueError:
-        print(f"match: SIGNOFF_TEMP {os.environ['SIGNOFF_TEMP']!r} is not a number", file=sys.stderr)
-        return 2
+    folder, header, netlist, temp = environment
 
     try:
         files, figures = model.characterise(folder, header, netlist, temp)

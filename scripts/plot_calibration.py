@@ -26,7 +26,7 @@ SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
              "set ngbehavior=hsa"]
 
 NODES = ["v(xdut.xcore.cal)", "v(xdut.xcore.ref)", "v(xdut.strobe)", "v(xdut.q)", "v(xdut.sample)",
-         "v(xdut.preset)"] + [f"v(xdut.trim_{bit})" for bit in range(5)]
+         "v(xdut.preset)"] + [f"v(xdut.trim_{bit})" for bit in range(10)]
 
 
 def trace_deck(deck):
@@ -61,7 +61,7 @@ def run(folder, work):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Plot the compare node and cell 0's trim during calibration.")
+    parser = argparse.ArgumentParser(description="Plot the compare node and the trims of cells 0 and 1 during calibration.")
     parser.add_argument("folder", help="run folder of one whole-bench run (holds run.sp and cells.spice)")
     parser.add_argument("--work", default="build/trace", help="folder for the trace run")
     parser.add_argument("--title", required=True, help="plot title, naming the run")
@@ -77,24 +77,31 @@ def main(argv=None):
     time = data[:, 0] * 1e6
     cal, ref, strobe, q = data[:, 1], data[:, 2], data[:, 3], data[:, 4]
     vdd = max(np.max(strobe), np.max(q), 1.0)
-    code = sum(((data[:, 7 + bit] > vdd / 2).astype(int) << bit) for bit in range(5))
+    codes = [sum(((data[:, 7 + 5 * cell + bit] > vdd / 2).astype(int) << bit) for bit in range(5))
+             for cell in range(2)]
     window = (time >= START_US) & (time <= STOP_US)
 
-    figure, (node_axis, code_axis) = plt.subplots(2, 1, figsize=(6.4, 4.6), dpi=100, sharex=True,
-                                                  gridspec_kw={"height_ratios": [2, 1]})
-    node_axis.plot(time[window], 1e3 * (cal[window] - ref[window]), linewidth=0.8,
-                   label="compare node less replica (mV)")
-    node_axis.plot(time[window], 100 * strobe[window] / vdd, linewidth=0.6, label="strobe (scaled)")
-    node_axis.plot(time[window], 100 * q[window] / vdd - 120, linewidth=0.6, label="q (scaled, offset)")
-    node_axis.set_ylabel("mV")
+    figure, (node_axis, logic_axis, code_axis) = plt.subplots(
+        3, 1, figsize=(6.4, 5.2), dpi=100, sharex=True, gridspec_kw={"height_ratios": [2.2, 0.8, 1.2]})
+    node_axis.plot(time[window], 1e3 * (cal[window] - ref[window]), linewidth=0.8)
+    node_axis.set_ylabel("cal - ref (mV)")
     node_axis.grid(True, linewidth=0.3)
-    node_axis.legend(fontsize=7, loc="lower left")
     node_axis.set_title(args.title, fontsize=9)
-    code_axis.step(time[window], code[window], where="post", linewidth=0.8)
-    code_axis.set_ylabel("cell 0 trim code")
+
+    logic_axis.step(time[window], 1.2 + (strobe[window] > vdd / 2), where="post", linewidth=0.8,
+                    label="strobe")
+    logic_axis.step(time[window], 0.0 + (q[window] > vdd / 2), where="post", linewidth=0.8, label="q")
+    logic_axis.set_yticks([0.5, 1.7], ["q", "strobe"])
+    logic_axis.set_ylim(-0.2, 2.4)
+    logic_axis.grid(True, linewidth=0.3)
+
+    for cell, code in enumerate(codes):
+        code_axis.step(time[window], code[window], where="post", linewidth=0.8, label=f"cell {cell}")
+    code_axis.set_ylabel("trim code")
     code_axis.set_xlabel("time (us)")
     code_axis.set_ylim(-1, 32)
     code_axis.grid(True, linewidth=0.3)
+    code_axis.legend(fontsize=7, loc="upper left")
     figure.tight_layout()
     figure.savefig(args.out)
     return 0

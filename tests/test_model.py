@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------------
+# test_model.py    Tests of the model and match bench scripts
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import match  # noqa: E402
+import model  # noqa: E402
+
+CORE = (ROOT / "spice" / "tidal_core.spice").read_text()
+PROBES = [f"probe_m{k}" for k in range(15)] + [f"probe_l{b}" for b in range(6)] + ["probe_x", "vcmp"]
+
+
+def point_log(plan, skip=None, extra=""):
+    """A source-deck log with every point of the plan, each source at 1 nA per probe index."""
+    lines = ["point 0 0 supply vdd 1.8"]
+    for temp, points in plan.items():
+        for code, level in points:
+            for index, probe in enumerate(PROBES):
+                if (temp, code, level, probe) == skip:
+                    continue
+                value = 0.9 if probe == "vcmp" else (index + 1) * 1e-9 + code * 1e-12
+                lines.append(f"point {temp:g} {code} {level} {probe} {value:.6e}")
+    return "\n".join(lines) + "\n" + extra
+
+
+# ----------------------------------------------------------------------------
+# Probe core
+# ----------------------------------------------------------------------------
+def test_probe_core_puts_every_switch_on_its_own_probe():
+    text, ports, probes = model.probe_core(CORE)
+    assert probes == sorted(PROBES[:-1])
+    assert text.splitlines()[0].split()[1] == "tidal_core_probe"
+    for probe in probes:
+        switch = next(line for line in text.splitlines() if line.startswith(f"Xsw_{probe[6:]} "))
+        assert switch.split()[5] == probe and switch.split()[7] == probe
+
+
+def test_probe_core_drops_memory_comparator_and_wire_loads():
+    text, _, _ = model.probe_core(CORE)
+    assert "Xmemory" not in text and "Xcomparator" not in text and "Cw_" not in text
+    assert "Xarray" in text or "xarray" in text.lower()
+
+
+def test_probe_core_keeps_the_ports_of_the_core():
+    _, ports, _ = model.probe_core(CORE)
+    assert ports[:4] == ["vdd", "vss", "iref", "iout"]
+    assert "q" in ports and "trim_74" in ports
+
+
+def test_probe_core_fails_on_a_missing_switch():
+    core = "\n".join(line for line in CORE.splitlines() if not line.startswith("Xsw_l3 "))
+    with pytest.raises(ValueError, match="probe_l3"):
+        model.probe_core(core)
+
+
+def test_probe_core_fails_without_the_subcircuit():
+    with pytest.raises(ValueError, match="no single"):
+        model.probe_core(CORE.replace(".subckt tidal_core ", ".subckt tidal_other "))
+
+
+# ----------------------------------------------------------------------------
+# Points and parameters
+# ----------------------------------------------------------------------------
+def test_read_points_reads_every_point():
+    plan = model.point_plan(27.0)
+    points = model.read_points(point_log(plan), plan)
+    assert points[(27.0, 16, "cal", "probe_m0")] == pytest.approx(1e-9 + 16e-12)
+    assert points[(0.0, 0, "supply", "vdd")] == pytest.approx(1.8)
+
+
+def test_read_points_fails_on_a_missing_point():
+    plan = model.point_plan(27.0)
+    with pytest.raises(ValueError, match="no probe_l2 at 70 C, trim code 4"):
+        model.read_points(point_log(plan, skip=(70.0, 4, "cal", "probe_l2")), plan)
+
+
+def test_read_points_fails_on_a_garbled_line():
+    plan = model.point_plan(27.0)
+    with pytest.raises(ValueError, match="garbled"):
+        model.read_points(point_log(plan, extra="point 27 16 cal probe_m0\n"), plan)
+
+
+def test_read_points_fails_on_a_value_that_is_not_a_number():
+    plan = model.point_plan(27.0)
+    with pytest.raises(ValueError):
+        model.read_points(point_log(plan, extra="point 27 16 cal probe_m0 nan\n"), plan)
+
+
+def test_point_plan_takes_the_output_at_the_corner_and_at_70_c():
+    plan = model.point_plan(0.0)
+    assert (16, 0.0) in plan[0.0] and (16, 0.5) in plan[0.0] and (16, 0.0) in plan[70.0]
+
+
+def test_trim_bits_are_the_current_at_each_single_bit_less_the_main():
+    plan = model.point_plan(27.0)
+    points = model.read_points(point_log(plan), plan)
+    lines = model.parameters(points, 27.0, 27.0, 0.01, 1e-6).splitlines()
+    trims = {int(line.split()[1]): float(line.split()[2]) for line in lines if line.startswith("trim ")}
+    assert len(trims) == 75
+    for bit in range(5):
+        assert trims[bit] == pytest.approx(2 ** bit * 1e-12, rel=1e-6)
+    assert "threshold_lsb 0 0.010000" in lines
+
+
+def test_reference_lsb_is_the_binary_array_over_63():
+    plan = model.point_plan(27.0)
+    points = model.read_points(point_log(plan), plan)
+    binary = sum((16 + b) * 1e-9 for b in range(6))
+    assert model.reference_lsb(points, 27.0) == pytest.approx(binary / 63)
+
+
+# ----------------------------------------------------------------------------
+# Match
+# ----------------------------------------------------------------------------
+def whole_log(skip=None, extra=""):
+    lines = []
+    for label in ("trim", "raw"):
+        for code in sorted(set(match.BOUNDARY + (1023, 63))):
+            if (label, code) != skip:
+                lines.append(f"transfer {label} {code} {code * 1e-8:.6e}")
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_errors_are_in_lsb_of_the_transistors_end_points():
+    whole = {0: 0.0, 64: 64e-8, 1023: 1023e-8}
+    modelled = {0: 0.0, 64: 64.5e-8, 1023: 1023e-8}
+    assert match.errors(whole, modelled, (64,))[64] == pytest.approx(0.5)
+
+
+def test_read_whole_reads_both_transfers():
+    transfers = match.read_whole(whole_log())
+    assert transfers["trim"][1023] == pytest.approx(1023e-8)
+    assert transfers["raw"][63] == pytest.approx(63e-8)
+
+
+def test_read_whole_fails_on_a_missing_boundary_code():
+    with pytest.raises(ValueError, match="codes \\[320\\]"):
+        match.read_whole(whole_log(skip=("raw", 320)))
+
+
+def test_read_whole_fails_on_a_voided_run():
+    with pytest.raises(ValueError, match="voided"):
+        match.read_whole(whole_log(extra="Error: time reversal 1e-9 in Icarus Shim VPI!\n"))
+
+
+def test_read_whole_fails_on_a_repeated_code():
+    with pytest.raises(ValueError, match="repeated"):
+        match.read_whole(whole_log(extra="transfer trim 64 6.4e-07\n"))
