@@ -276,9 +276,9 @@ carries on the numbering. It is listed in the following table with the change ma
      - Covered by
    * - DR19
      - In the model bench's operating points at typical without mismatch, the
-       needed trim (64.146 less 60.002 LSB, so 4.145 LSB) sat within 0.005 LSB of trim code 16 (4.140 LSB), because a stack
-       of four units carries about 3.5 % more than a quarter unit in the kit's
-       models. Every cell's first decision was then a tie, decided by the compare
+       needed trim (64.146 less 60.002 LSB, so 4.145 LSB) sat within 0.005 LSB of
+       trim code 16 (4.140 LSB), because a stack of four units carries about 3.5 %
+       more than a quarter unit in the kit's models. Every cell's first decision was then a tie, decided by the compare
        path's threshold of about 0.01 LSB and by numerical error. A model off by
        0.005 LSB would flip all 15 cells together, 3.9 LSB at code 960.
      - high
@@ -286,6 +286,8 @@ carries on the numbering. It is listed in the following table with the change ma
        3.4 nA, 0.34 LSB) into its cell. The needed trim at typical moves to
        3.80 LSB, 0.18 and 0.08 LSB from codes 14 and 15. The reference, and so the
        centring of the trimmed cells on 64 LSB, is unchanged.
-     - Model bench, which prints closest_decision_lsb (0.079 LSB in its run at
-       typical without mismatch). Match bench, row model_match.
+     - Model bench, project row decision_margin (closest_decision_lsb at least
+       0.04 LSB at typical without mismatch, 0.079 LSB in the CI run), which the
+       planted fault trim_offset_dumped fails at 0.0135 LSB. Match bench, row
+       model_match.
 

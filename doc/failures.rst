@@ -352,3 +352,17 @@ ngspice run of the schematic at typical, unless the entry names another corner.
       needed trim 0.08 LSB off code 15. The same ramp then took no more iterations
       than the core without an offset.
 
+
+34 CPU time of the sign-off with the model
+==========================================
+
+:Symptom: With the model, match, logic and flow benches added, a CI run on a clean
+          clone was still in signoff/tidal.toml after 35 minutes, past the 30-minute
+          aim.
+:Cause: The 60 model runs and the match run came on top of 15 whole-circuit runs
+        of 6 to 8 CPU minutes each, and every deck used the default sparse
+        solver.
+:Fix: The whole, compare and model decks use KLU, which gave the same figures
+      to the last printed digit at typical. Run four at a time, one whole run took
+      258 s against 372 s, a compare run 37.5 s against 46.3 s and a model run
+      26.8 s against 38.1 s.

@@ -143,7 +143,6 @@ module tb_logic;
     vdd  = VDD;
     iref = IREF;
     predict();
-    clear_result_buffer();
   endtask
 
   // ---------------------------------------------------------------------------
@@ -221,14 +220,6 @@ module tb_logic;
   int checks   = 0;
   int failures = 0;
 
-  logic [191:0] blank = '0;
-
-  // Messages are formatted only on a failure. Icarus's $isunknown on a
-  // concatenation whose width is not a multiple of 32 reads the unused bits
-  // of its last word from a result buffer that formatted strings also use,
-  // so a long message can make the model's own $isunknown report an unknown
-  // control. Reading a 192-bit signal as a vector clears the first six words
-  // of that buffer after each message.
   function automatic bit passes(input bit ok);
     checks++;
     if (!ok)
@@ -236,15 +227,9 @@ module tb_logic;
     return ok;
   endfunction
 
-  task automatic clear_result_buffer();
-    bit unused;
-    unused = $isunknown(blank);
-  endtask
-
   task automatic report(input string what);
     if (failures <= MAX_REPORTS)
       $display("FAIL at %0t: %s", $realtime, what);
-    clear_result_buffer();
   endtask
 
   task automatic check_reset_state(input int where);
@@ -388,7 +373,6 @@ module tb_logic;
     $display("%s, trims by cell: %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", label,
              trim_of(0), trim_of(1), trim_of(2), trim_of(3), trim_of(4), trim_of(5), trim_of(6), trim_of(7),
              trim_of(8), trim_of(9), trim_of(10), trim_of(11), trim_of(12), trim_of(13), trim_of(14));
-    clear_result_buffer();
   endtask
 
   // ---------------------------------------------------------------------------
@@ -480,16 +464,14 @@ module tb_logic;
       report($sformatf("%0d strobes before and after the reset", strobes));
     sweep("untrimmed after reset", 1'b0);
 
-    // listed miss: the model after a long message
-    // The model's own $isunknown then reports a known control as unknown,
-    // so iout reads NaN. The case stays until the model checks its
-    // controls without a wide concatenation.
+    // model check after a long message
+    // Icarus's $isunknown on a wide concatenation reads stale bits that a
+    // formatted string leaves behind, so a model that used it read NaN here.
     long_message = $sformatf("%s", "message of sixty-four characters, as a failure line may print..");
     vout = 0.25;
     #1 if (!passes(close(iout, output_at(code, 1'b0, vout))))
-      report($sformatf("listed miss, model iout %.6e A after a long message, expected %.6e A",
+      report($sformatf("model iout %.6e A after a long message, expected %.6e A",
                        iout, output_at(code, 1'b0, vout)));
-    clear_result_buffer();
     vout = 0.0;
 
     if (!passes(core.control_errors == 0))

@@ -1,0 +1,622 @@
+===============
+TIDAL datasheet
+===============
+
+1 Description
+=============
+
+TIDAL is a 10-bit segmented current-steering DAC on SKY130 that sources 0 to
+10.23 uA into one arm of a resistive-bridge sensor (50 kOhm with 5 pF) to cancel
+the bridge offset. It runs from 1.62 to 1.98 V over 0 to 70 C with 1.8 V MOS only.
+The four MSBs drive 15 unary PMOS cells of 64 LSB and the six LSBs a binary array
+of 10 nA units. Each MSB cell is a main source of 60 units, an always-on offset of
+about 0.34 LSB and a 5-bit trim DAC of about 0.26 LSB steps.
+
+At power-on every MSB cell is trimmed against a reference of about 64.15 LSB (the
+LSB array plus an extra source) held in an NMOS current memory. The cell is
+switched against the stored current onto a high-impedance compare node, a
+StrongARM comparator reads the node against a matched replica after two clock
+cycles of integration, and a 5-bit successive-approximation search keeps the
+largest trim code whose cell does not exceed the reference. The reference is
+resampled before each cell.
+
+2 Pins
+======
+
+The pins of the top level (spice/tidal.spice) are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - iref
+     - input
+     - 1.00 uA reference current into the pin
+   * - iout
+     - output
+     - 0 to 10.23 uA into the bridge arm
+   * - clk
+     - input
+     - 1 MHz calibration and code clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low; every trim returns to code 16
+   * - cal_start
+     - input
+     - a rising edge starts calibration; a level held high through reset counts as
+       an edge, so a pin tied to rst_n calibrates after every reset
+   * - code[9:0]
+     - input
+     - DAC code, registered on the rising clock edge; drives the cells whenever
+       calibration is not running
+   * - cal_done
+     - output
+     - high once every MSB cell is trimmed
+
+3 Operating conditions
+======================
+
+The conditions under which the results of section 5 hold are listed in the
+following table. The three corners of the results combine them as given in
+section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Parameter
+     - Value
+     - Note
+   * - Supply voltage
+     - 1.62 to 1.98 V
+     -
+   * - Temperature
+     - 0 to 70 C
+     -
+   * - Reference current
+     - 1.00 uA
+     - the benches feed it through 100 MOhm
+   * - Load
+     - 50 kOhm with 5 pF
+     - bridge arm
+   * - Output voltage
+     - 0 to 0.7 V
+     - compliance
+   * - Clock
+     - 1 MHz, 50 % duty
+     - edges on the half microsecond in the benches
+   * - Reset release
+     - at least 10 us after vdd and iref are valid
+     - the first reference sample then starts 80 cycles later, when the bias
+       lines have settled within 0.1 mV
+
+4 Calibration
+=============
+
+4.1 Sequence
+------------
+
+Calibration starts at a rising edge of cal_start. The logic leaves idle two
+rising clock edges after the edge that first samples cal_start high, and
+cal_done rises 381 cycles later. A decision is strobed on a rising edge and read
+on the following falling edge, and the presets are never closed while the
+memory samples. The steps are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Step
+     - Cycles
+     - Action
+   * - settle
+     - 80
+     - bias lines settle; the LSB array and the extra source feed the
+       diode-connected memory
+   * - sample
+     - 4
+     - memory diode-connected, storing the LSB array plus the extra source
+   * - hold
+     - 1
+     - sample switch opens; cell k is switched to the compare node and both nodes
+       are preset to vcmp for half a cycle
+   * - bit
+     - 5 x 3
+     - two cycles of integration, strobe, trim bit kept or cleared on the falling
+       edge, presets closed for half a cycle except after the last bit
+   * - done
+     - 1
+     - cal_done rises
+   * - total
+     - 381
+     - 80 + 15 x 20 + 1
+
+While calibration runs the cells take no code, and the output carries no cell
+current. A cal_start edge during calibration is ignored. A reset during
+calibration returns every trim to code 16, clears cal_done and stops the
+sequence, and with cal_start low no calibration restarts.
+
+4.2 Cells beyond the trim range
+-------------------------------
+
+The search saturates. A cell that needs less than trim code 0 ends at code 0
+with every bit cleared, and a cell that needs more than code 31 ends at code 31
+with every bit kept. Nothing flags such a cell and cal_done rises on time, so the
+cell's excess stays in its MSB transition. The array bench holds the spare trim
+range to at least 1 LSB on either side at every corner under mismatch (row
+trim_spare), so no cell of the 30 samples a corner reaches either end.
+
+5 Results
+=========
+
+The results of the CI run of this design are listed in the following table
+(``bash .ci/run`` on a clean clone, which runs ``signoff run`` on signoff/tidal.toml and
+signoff/tidal_array.toml). Each figure is the range over the fixed-seed mismatch
+samples of that run at each corner, and "nominal" marks a row simulated without
+mismatch. The last column names the bench that made the figure, what it simulated
+and the sample count. In every bench of tidal.toml the analog blocks are
+schematics (xschem netlists with junction areas and estimated wire loads) and the
+unit array is the merged extraction of its drawn layout, which is written
+"schematic" below. main_spread simulates the full extraction of the drawn array
+alone. Rows marked "model" come from the real-number model, whose parameters the
+same bench takes from block simulations of the schematic at the same corner and
+sample. The margin is the distance from the worst figure to the nearest limit.
+Limits are the specification's from function_tt to the flow rows, and the
+project's own from compare_threshold on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 17 15 13 13 13 11 18
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Margin
+     - Bench, source, samples
+   * - function_tt (uA)
+     - 9.92 to 10.54
+     - 10.09 to 10.23
+     -
+     -
+     - 0.165
+     - whole, schematic, 5
+   * - function (uA)
+     - 9.72 to 10.74
+     - 10.09 to 10.23
+     - 10.02 to 10.17
+     - 10.15 to 10.30
+     - 0.296
+     - whole, schematic, 5
+   * - cal_cycles
+     - at most 400
+     - 383.76
+     - 383.76
+     - 383.76
+     - 16.2
+     - whole, schematic, 5
+   * - dnl_trim (LSB)
+     - at most 0.5
+     - 0.157 to 0.204
+     - 0.147 to 0.162
+     - 0.207 to 0.249
+     - 0.251
+     - whole, schematic, 5
+   * - dnl_raw (LSB)
+     - reported
+     - 0.76 to 1.06
+     - 0.66 to 0.96
+     - 0.86 to 1.13
+     - stretch
+     - whole, schematic, 5
+   * - inl_trim (LSB)
+     - at most 1.0
+     - 0.240 to 0.600
+     - 0.221 to 0.499
+     - 0.231 to 0.484
+     - 0.400
+     - model, model, 20
+   * - inl_trim_half (LSB)
+     - at most 0.5
+     - 0.240 to 0.600
+     - 0.221 to 0.499
+     - 0.231 to 0.484
+     - missed at tt
+     - model, model, 20 (stretch)
+   * - inl_raw (LSB)
+     - reported
+     - 0.52 to 0.99
+     - 0.45 to 1.02
+     - 0.45 to 0.98
+     - stretch
+     - model, model, 20
+   * - inl_drift (LSB)
+     - at most 1.0
+     - 0.272 to 0.485
+     - 0.290 to 0.511
+     - 0.285 to 0.512
+     - 0.489
+     - model, model, 20 (stretch)
+   * - model_match (LSB)
+     - at most 0.25
+     - 0.0081
+     -
+     -
+     - 0.242
+     - match, model and schematic, nominal
+   * - trim_spare (LSB)
+     - at least 1.0
+     - 3.04 to 3.80
+     - 3.03 to 3.65
+     - 3.10 to 3.79
+     - 2.03
+     - array, schematic, 30
+   * - compliance (LSB)
+     - at most 1.0
+     -
+     - 0.012
+     -
+     - 0.988
+     - compliance, schematic, nominal
+   * - settle (us)
+     - at most 10
+     - 2.011
+     - 2.013
+     - 2.010
+     - 7.99
+     - settle, schematic, nominal
+   * - power (uW)
+     - at most 50
+     - 30.6
+     -
+     -
+     - 19.4
+     - power, schematic, nominal
+   * - memory_pm (deg)
+     - at least 60
+     - 89.97
+     - 89.97
+     - 89.98
+     - 30.0
+     - memory, schematic, nominal
+   * - logic_bench
+     - 0 failures
+     - 0
+     -
+     -
+     - met
+     - logic, RTL and model in Icarus
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     -
+     -
+     - met
+     - reset, RTL in Icarus
+   * - flow_drc, flow_antenna
+     - 0 violations
+     - 0, 0
+     -
+     -
+     - met
+     - flow, routed sky130hd
+   * - setup_slow, hold_slow (ns)
+     - at least 0
+     - 17.41, 0.63
+     -
+     -
+     - 0.63
+     - flow, ss 100 C 1.60 V, 5 % derate
+   * - setup_fast, hold_fast (ns)
+     - at least 0
+     - 19.00, 0.149
+     -
+     -
+     - 0.149
+     - flow, ff -40 C 1.95 V, 5 % derate
+   * - compare_threshold (LSB)
+     - -0.17 to 0.17
+     - -0.006 to 0.014
+     - -0.012 to 0.009
+     - 0.005 to 0.043
+     - 0.127
+     - compare, schematic, 5
+   * - trim_carry (LSB)
+     - -0.08 to 0.08
+     - -0.042 to 0.055
+     - -0.049 to 0.050
+     - -0.032 to 0.058
+     - 0.022
+     - array, schematic, 30 (mean and 3 sigma)
+   * - decision_margin (LSB)
+     - at least 0.04
+     - 0.0788
+     -
+     -
+     - 0.039
+     - model, model, nominal
+   * - noise_estimate (LSB)
+     - at most 0.12
+     - 0.109
+     - 0.105
+     - 0.114
+     - 0.006
+     - noise, schematic, nominal, estimate
+   * - startup (us)
+     - at most 90
+     - 24.2
+     - 25.9
+     - 24.9
+     - 64.1
+     - startup, schematic, nominal
+   * - memory_pm_mismatch (deg)
+     - at least 60
+     - 89.97
+     - 89.97
+     - 89.98
+     - 30.0
+     - memory, schematic, 5
+   * - sample_switch_ron (kOhm)
+     - 4 to 16
+     - 7.61 to 7.97
+     - 9.43 to 10.11
+     - 6.58 to 6.78
+     - 2.58
+     - memory, schematic, 5
+   * - preset_switch_ron_cal (kOhm)
+     - 8 to 32
+     - 15.0 to 16.2
+     - 21.4 to 24.2
+     - 11.8 to 12.3
+     - 3.79
+     - memory, schematic, 5
+   * - preset_switch_ron_ref (kOhm)
+     - 8 to 32
+     - 14.5 to 16.2
+     - 20.1 to 24.2
+     - 11.5 to 12.3
+     - 3.53
+     - memory, schematic, 5
+   * - replica_ratio
+     - 0.97 to 1.03
+     - 1.004
+     - 1.005
+     - 0.993
+     - 0.023
+     - memory, schematic, nominal
+   * - main_spread (LSB)
+     - at most 2.6
+     - 0.20 to 0.58
+     - 0.21 to 0.59
+     - 0.18 to 0.53
+     - 2.01
+     - mains, extracted layout, 30
+
+dnl_raw, inl_trim_half, inl_raw and inl_drift are stretch rows, which gate
+nothing. One of the 20 tt samples (sample 9, 0.600 LSB) misses inl_trim_half, and
+every other sample at every corner meets it. The INL after trim adds up the trim
+residuals of the cells and the binary array's own weight errors, which the
+calibration does not correct. main_spread is the row of the drawn-array
+configuration (signoff/tidal_array.toml), whose LVS and DRC also pass in the same
+run.
+
+noise_estimate is an estimate, because ngspice has no periodic noise analysis. The
+noise frozen on the hold capacitor at the end of sampling and the noise integrated
+on the compare node over two cycles are each taken from .noise at fixed operating
+points (sampled 0.075 LSB, integrated 0.080 LSB at 3 sigma at tt) and added in
+power.
+
+In the same run the array bench printed the stored reference at 64.11 to 64.18 LSB
+and the extra source at 1.11 to 1.18 LSB over every corner and sample, the trim
+step at 0.251 to 0.266 LSB (largest at ff_hot), and the worst carry error over
+all 15 cells at -0.057 to +0.076 LSB. The memory bench printed the compare node
+and replica capacitances at 57.8 to 58.9 fF. The calibration takes 383.76 cycles
+from the release of rst_n and cal_start at 20.25 us, against the 381 cycles of
+the sequence, because the first rising edge comes 0.75 us after the release and
+the start synchroniser takes two more edges.
+
+6 Real-number model
+===================
+
+rtl/tidal_model.sv models the analog core with the core's own ports and
+polarities, so the calibration logic drives it unchanged. Currents are in
+amperes at the compare-node level vcal. The equations are:
+
+.. code-block:: text
+
+   I_cell,k(t)  = (I_main,k + sum over b of t_k,b * I_trim,k,b) * iref / 1 uA
+   I_out        = sum over cells on the output of I_cell,k * r_k * (1 - lambda_k * vout)
+                + sum over bits on the output of I_bit,b * r_b * (1 - lambda_b * vout)
+   I_ref        = sum over b of I_bit,b + I_extra          (stored while sample is high)
+   q            = mean(I_cal - I_ref) since the preset opened > theta * I_ref / 64.125
+
+Here r is the ratio of a source's current at the output (0 V) to its current at
+vcal, lambda its relative loss per volt at the output, and theta the compare
+path's net threshold in LSB. A strobe after less than one cycle of integration
+leaves q unknown.
+
+The model bench (benches/model.py) takes every parameter from block simulations
+at the same corner and sample. Operating points of the core, with each switch's
+output on its own probe, give every main current, every trim bit of every cell,
+every binary bit and the extra source at vcal, and each source's current at 0 V
+and 0.5 V. The core keeps the order of its instances, so a mismatch sample draws
+the same devices as in the whole circuit. The compare path's net threshold comes
+from the compare bench's deck, bisected at the first decision after the hold.
+The same points are taken at 0 C and 70 C. The model then calibrates in Icarus
+with tidal_cal and sweeps all 1024 codes into 50 kOhm, once trimmed and once at
+trim code 16, and once more at 70 C with the trims found at 0 C. The INL is the
+end-point INL of scripts/linearity.py.
+
+The model's own figures in the same CI run are listed in the following table,
+beside its INL rows of section 5. Each is the range over the 20 samples of each
+corner (21 at tt, which adds the run without mismatch of decision_margin).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure (LSB)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - MSB-transition DNL after trim
+     - 0.034 to 0.182
+     - 0.100 to 0.165
+     - 0.114 to 0.223
+   * - Compare path's net threshold
+     - -0.012 to 0.037
+     - -0.018 to 0.031
+     - -0.015 to 0.059
+   * - Stored reference
+     - 64.12 to 64.17
+     - 64.11 to 64.15
+     - 64.14 to 64.18
+   * - Trim DAC superposition error
+     - 0.0007 to 0.0014
+     - 0.0010 to 0.0018
+     - 0.0008 to 0.0013
+
+The superposition error is the worst difference over the cells between the
+simulated current at trim codes 15 and 31 and the sum of its single bits, so the
+trim DAC is linear to well within a hundredth of an LSB and the model's sum of bit
+currents stands.
+
+The match bench runs the whole-circuit deck and the model on the same netlist at
+tt without mismatch, and compares the calibrated transfer at the 16 codes k x 64.
+The results of the CI run are listed in the following table, in LSB of the whole
+circuit's own end points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Comparison
+     - Worst difference
+   * - MSB-boundary codes 0, 64, ... 960 (row model_match)
+     - 0.0081 LSB
+   * - codes k x 64 - 1 and 1023, off the boundaries (recorded only)
+     - 0.0133 LSB
+   * - untrimmed transfer, all 32 codes of the pattern (recorded only)
+     - 0.0196 LSB
+   * - full scale, whole circuit and model
+     - 10.1681 and 10.1682 uA
+
+The model found trim code 14 for every cell, and the differences at the
+boundaries, far below one trim step of 0.26 LSB, show that the whole circuit found
+the same. The model's closest decision in that
+calibration is 0.079 LSB from the threshold (row decision_margin), so a small
+error in the model's threshold cannot turn a decision of all 15 cells, which are
+alike without mismatch.
+
+7 Calibration logic
+===================
+
+rtl/tidal_cal.sv holds the code decoder, the sequencer, the successive-approximation
+search and the 75 trim bits. Its self-checking bench (tests/rtl/tb_logic.sv,
+``make logic-model``) runs it in Icarus around the real-number model with two
+parameter sets, each of which puts the needed trims across codes 0 to 31 with one
+cell below the range and one above it. The bench checks the following cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Check
+   * - untrimmed after reset
+     - every trim at code 16 and every control at its reset level, then all 1024
+       codes through the model against the model's equations
+   * - calibration
+     - every strobe against the search that the predicted trim implies, the stored
+       reference, q against the model's rule at the falling edge that reads it (the
+       model leaves q unknown after less than one cycle of integration), and each
+       cell's final trim against the needed trim, saturating at 0 and 31
+   * - trimmed sweep
+     - all 1024 codes through the model with the trims found
+   * - late q
+     - the comparator's q delayed by 400 ns of the 500 ns half cycle, with a second
+       cal_start edge at cycle 150, which must be ignored
+   * - second set
+     - a negative net threshold and the needed trims in another order
+   * - reset during calibration
+     - rst_n low during cell 6, then every trim back at code 16, cal_done low and
+       no calibration restarted with cal_start low
+   * - every cycle
+     - the polarity of every control as the core takes it, no unknown control at a
+       clock edge, sample and preset never active together, no cell on the output
+       while calibrating, and only the cell under test on the compare node at
+       each strobe
+
+In the CI run the bench made 34,764 checks with no failure (row logic_bench). The
+trims found were 0 0 2 5 8 11 13 15 16 18 21 24 27 31 31 for the first set, the
+same with q late, and 31 31 1 29 4 26 7 23 10 20 12 17 14 0 0 for the second. The
+reset test in Icarus (tests/rtl/tb_reset.sv, ``make reset``) found no unknown output
+after reset (row logic_reset).
+
+The logic also goes through the kit's stock OpenROAD flow on sky130hd
+(flow/run.py, ``make flow``) at a 1 MHz clock, with timing at the slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners and a 5 %
+derate. The results of the CI run are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - Routing and antenna violations after detailed route
+     - 0 and 0
+   * - Setup and hold slack, slow corner
+     - 17.41 ns and 0.63 ns
+   * - Setup and hold slack, fast corner
+     - 19.00 ns and 0.149 ns
+   * - Standard cells and their area
+     - 850 cells, 8,717 um2
+   * - Die area and utilisation
+     - 21,863 um2, 46 %
+   * - Run time
+     - 168 s wall, 220 s CPU
+
+The setup slack is large because the inputs and outputs are constrained at 20 %
+of the 1 us period and the logic is shallow. rst_n is asynchronous and is held to
+a 20 ns path from its pin.
+
+8 Plots
+=======
+
+The plots below are drawn by ``make plots`` from the run folders of the last
+``signoff run signoff/tidal.toml``, here the CI run of section 5. The drawn array is
+written by ``make picture`` from the GDS that ``make layout`` builds.
+
+The INL and DNL of the model at tt, sample 1, before trim (every cell at code 16)
+and after trim, over all 1024 codes (scripts/plot_model.py, model):
+
+.. image:: inl_model_tt.png
+
+The DNL at each MSB transition of the whole circuit at tt, trimmed and untrimmed,
+for the five mismatch samples (scripts/plot_dnl.py, schematic):
+
+.. image:: dnl_msb_tt.png
+
+The calibration of cells 0 and 1 in the whole circuit at tt, sample 1, from a rerun
+of that sample's deck stopped at 146 us (scripts/plot_calibration.py, schematic).
+The compare node is shown less its replica, and the first cell's search starts at
+code 16 after the sample and the hold:
+
+.. image:: calibration_tt.png
+
+The drawn unit array (tidal_array, 96.5 x 348.7 um). Each main source is split into
+four groups of 15 units placed point-symmetric about the array centre, the binary
+bits and the extra source sit in the centre row, and a ring of dummy units
+surrounds the array. Each source's drain runs on its own metal 2 column to a port
+bus at the top edge. The layout is DRC clean in Magic and KLayout and matches its
+schematic in LVS:
+
+.. image:: tidal_array.png
