@@ -11,7 +11,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-import model  # noqa: E402
+sys.path.insert(0, str(ROOT / "scripts"))
+import linearity  # noqa: E402
+import model      # noqa: E402
 
 WHOLE    = ROOT / "benches" / "whole.sp"
 BOUNDARY = tuple(64 * k for k in range(16))
@@ -34,20 +36,7 @@ def read_whole(log):
     """{label: {code: current}} from the transfer lines of a whole run."""
     if VOIDED.search(log):
         raise ValueError(f"the whole run was voided: {VOIDED.search(log).group(0)}")
-    transfers = {"trim": {}, "raw": {}}
-    for line in log.splitlines():
-        fields = line.split()
-        if not fields or fields[0] != "transfer":
-            continue
-        if len(fields) != 4 or fields[1] not in transfers:
-            raise ValueError(f"garbled transfer line: {line}")
-        try:
-            code, value = int(fields[2]), float(fields[3])
-        except ValueError:
-            raise ValueError(f"garbled transfer line: {line}") from None
-        if not np.isfinite(value) or code in transfers[fields[1]]:
-            raise ValueError(f"bad or repeated transfer line: {line}")
-        transfers[fields[1]][code] = value
+    transfers = linearity.transfer_lines(log, ("trim", "raw"), "match_whole.log")
     for label, points in transfers.items():
         missing = [code for code in BOUNDARY + (1023,) if code not in points]
         if missing:
@@ -67,7 +56,7 @@ def errors(whole, modelled, codes):
 
 
 def worst(differences):
-    return max(abs(value) for value in differences.values())
+    return linearity.worst(list(differences.values()))
 
 
 def main():

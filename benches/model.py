@@ -297,9 +297,8 @@ def reference_lsb(points, temp):
 # ------------------------------------------------------------------------------
 # Compare-path threshold
 # ------------------------------------------------------------------------------
-def compare_threshold(folder, header, netlist):
+def compare_threshold(folder, header, netlist, core):
     """Net threshold (LSB) of memory and comparator at the first decision after the hold."""
-    core = CORE.read_text()
     text = compare.deck(header, netlist, compare.wire_loads(core), compare.cascode_sizes(core), FIRST_DECISION)
     log = run_ngspice(folder / "model_compare.sp", text)
     reference, runs = compare.read_log(log, FIRST_DECISION)
@@ -327,21 +326,14 @@ def run_model(folder, files):
     if done.returncode != 0 or "model_tb done" not in log or re.search(r"(?m)^(ERROR|FATAL|.*error)", log):
         raise ValueError(f"the model bench failed (exit {done.returncode}); see model_tb.log")
 
-    transfers = {label: {} for label in LABELS}
+    transfers = linearity.transfer_lines(log, LABELS, "model_tb.log")
     trims = {}
     closest = None
     for line in log.splitlines():
         fields = line.split()
         if not fields:
             continue
-        if fields[0] == "transfer":
-            if len(fields) != 4 or fields[1] not in transfers:
-                raise ValueError(f"garbled transfer line: {line}")
-            code, value = int(fields[2]), float(fields[3])
-            if code in transfers[fields[1]]:
-                raise ValueError(f"code {code} repeated in the {fields[1]} transfer")
-            transfers[fields[1]][code] = value
-        elif fields[0] == "trim" and len(fields) == 3:
+        if fields[0] == "trim" and len(fields) == 3:
             trims[int(fields[1])] = int(fields[2])
         elif fields[0] == "closest_decision_lsb":
             closest = float(fields[1])
@@ -358,9 +350,10 @@ def run_model(folder, files):
 def characterise(folder, header, netlist, temp):
     """Block simulations and parameter files at the corner, 0 C and 70 C; returns files and figures."""
     plan = point_plan(temp)
-    log = run_ngspice(folder / "model_sources.sp", source_deck(header, netlist, CORE.read_text(), plan))
+    core = CORE.read_text()
+    log = run_ngspice(folder / "model_sources.sp", source_deck(header, netlist, core, plan))
     points = read_points(log, plan)
-    threshold = compare_threshold(folder, header, netlist)
+    threshold = compare_threshold(folder, header, netlist, core)
 
     files = {}
     for name, at, output_at in (("corner", temp, temp), ("cold", CAL_TEMP, temp), ("hot", READ_TEMP, READ_TEMP)):
@@ -368,8 +361,7 @@ def characterise(folder, header, netlist, temp):
         path.write_text(parameters(points, at, output_at, threshold, 1e-6))
         files[name] = path.name
     lsb = reference_lsb(points, temp)
-    reference = sum(points[(float(temp), 0, "cal", f"probe_l{b}")] for b in range(BITS)) \
-        + points[(float(temp), 0, "cal", "probe_x")]
+    reference = 63 * lsb + points[(float(temp), 0, "cal", "probe_x")]
     return files, {"threshold_lsb": threshold, "superposition_lsb": superposition(points, temp) / lsb,
                    "reference_lsb": reference / lsb}
 

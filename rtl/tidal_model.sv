@@ -179,7 +179,7 @@ module tidal_model (
   // from the release of the last preset. The decision compares the mean
   // difference with the net threshold, which holds every error of memory and
   // comparator that the block simulation found.
-  real stored, charge, last_time, release_time, difference;
+  real stored, charge, last_time, release_time, difference, present;
   real closest_decision_lsb = 1.0e9;
 
   initial begin
@@ -199,18 +199,18 @@ module tidal_model (
       charge += difference * ($realtime - last_time);
     last_time = $realtime;
 
+    present = cal_current();
     if (sample === 1'b1)
-      stored = cal_current()
-               + (preset === 1'b1 ? overlap_error_lsb * cal_current() / REFERENCE_LSB : 0.0);
+      stored = present + (preset === 1'b1 ? overlap_error_lsb * present / REFERENCE_LSB : 0.0);
     if (!integrating()) begin
       charge       = 0.0;
       release_time = $realtime;
     end
-    difference = cal_current() - stored;
+    difference = present - stored;
   end
 
   always @(posedge strobe) begin : decide
-    real integration, mean;
+    real integration, mean, margin;
     logic decision;
 
     if (integrating())
@@ -223,8 +223,9 @@ module tidal_model (
     else begin
       mean     = charge / integration;
       decision = mean > threshold_lsb * stored / REFERENCE_LSB;
-      if ($abs(mean * REFERENCE_LSB / stored - threshold_lsb) < closest_decision_lsb)
-        closest_decision_lsb = $abs(mean * REFERENCE_LSB / stored - threshold_lsb);
+      margin   = $abs(mean * REFERENCE_LSB / stored - threshold_lsb);
+      if (margin < closest_decision_lsb)
+        closest_decision_lsb = margin;
     end
     q <= #(q_delay_ns) decision;
   end

@@ -162,6 +162,28 @@ def read_transfer(path):
     return np.array(codes, dtype=np.int64), np.array(values, dtype=float)
 
 
+def transfer_lines(text, labels, source):
+    """{label: {code: value}} from the 'transfer LABEL CODE VALUE' lines of a bench log."""
+    transfers = {label: {} for label in labels}
+    for number, line in enumerate(text.splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0] != "transfer":
+            continue
+        where = f"{source}:{number}"
+        if len(fields) != 4 or fields[1] not in transfers:
+            raise ValueError(f"{where}: garbled transfer line: {line!r}")
+        try:
+            code, value = int(fields[2]), float(fields[3])
+        except ValueError:
+            raise ValueError(f"{where}: garbled transfer line: {line!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"{where}: transfer value is not finite: {line!r}")
+        if code in transfers[fields[1]]:
+            raise ValueError(f"{where}: code {code} repeated in the {fields[1]} transfer")
+        transfers[fields[1]][code] = value
+    return transfers
+
+
 # ============================================================================
 # Command line
 # ============================================================================

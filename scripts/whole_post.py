@@ -14,18 +14,7 @@ PATTERNS = {"trim": "dnl_trim_lsb", "raw": "dnl_raw_lsb"}
 
 
 def read_log(path):
-    transfers = {label: {} for label in PATTERNS}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0] != "transfer":
-            continue
-        if len(fields) != 4 or fields[1] not in transfers:
-            raise ValueError(f"{path}:{number}: garbled transfer line: {line!r}")
-        code, value = int(fields[2]), float(fields[3])
-        if code in transfers[fields[1]]:
-            raise ValueError(f"{path}:{number}: code {code} repeated")
-        transfers[fields[1]][code] = value
-    return transfers
+    return linearity.transfer_lines(path.read_text(), PATTERNS, path)
 
 
 def main():

@@ -269,3 +269,26 @@ def test_unsorted_and_sparse_codes():
 def test_inl_dnl_rejects(codes, values, message):
     with pytest.raises(ValueError, match=message):
         linearity.inl_dnl(codes, values)
+
+
+# ============================================================================
+# Transfer lines of a bench log
+# ============================================================================
+
+def test_transfer_lines_reads_each_label():
+    text = "note\ntransfer trim 0 1e-9\ntransfer raw 0 2e-9\ntransfer trim 64 6.4e-7\n"
+    transfers = linearity.transfer_lines(text, ("trim", "raw"), "run.log")
+    assert transfers == {"trim": {0: 1e-9, 64: 6.4e-7}, "raw": {0: 2e-9}}
+
+
+@pytest.mark.parametrize("line, message", [
+    ("transfer trim 0",            r"run\.log:2: garbled transfer line"),
+    ("transfer other 0 1e-9",      r"run\.log:2: garbled transfer line"),
+    ("transfer trim zero 1e-9",    r"run\.log:2: garbled transfer line"),
+    ("transfer trim 0 nan",        r"run\.log:2: transfer value is not finite"),
+    ("transfer trim 0 2e-9",       r"run\.log:2: code 0 repeated in the trim transfer"),
+])
+def test_transfer_lines_refuses_a_bad_line(line, message):
+    text = "transfer trim 0 1e-9\n" + line + "\n"
+    with pytest.raises(ValueError, match=message):
+        linearity.transfer_lines(text, ("trim", "raw"), "run.log")
