@@ -582,7 +582,7 @@ derate. The results of the CI run are listed in the following table.
    * - Die area and utilisation
      - 21,863 um2, 46 %
    * - Run time
-     - 166 s wall, 223 s CPU
+     - 136 s wall, 179 s CPU
 
 The setup slack is large because the inputs and outputs are constrained at 20 %
 of the 1 us period and the logic is shallow. rst_n is asynchronous and is held to

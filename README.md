@@ -72,7 +72,7 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 
 ## 6 CPU time
 
-The last CI run of this design took 23.4 min of wall time on eight cores and 174.0 min of user+sys CPU time (`time bash .ci/run` on a clean clone, SIGNOFF PASS for tidal.toml in 22.2 min and for tidal_array.toml in 1.0 min), so a two-core machine needs about 90 min. CI aims at 30 min of wall time and about 200 CPU min, which this run met. The 15 whole-circuit runs took 81.5 CPU min of it (4.5 to 6.1 min each by their run times, eight at a time) and the 61 model runs 37.4 CPU min. One whole-circuit run at tt without mismatch took 3.6 CPU min alone on an idle machine (`signoff sim signoff/tidal.toml whole --corner tt --samples 0`, 216.6 s of user+sys). Two CI runs of one earlier release, with the same figures, took 135.1 CPU min on an idle host and 181.6 CPU min on a shared one, so the CPU time moves by a third or more with the load on the host. On the full extraction of the drawn array one whole run took 20.7 CPU min in an earlier release, which is why the benches use the merged extraction.
+The last CI run of this design took 16.5 min of wall time on eight cores and 125.6 min of user+sys CPU time (`time bash .ci/run` on a clean clone, SIGNOFF PASS for tidal.toml in 15.5 min and for tidal_array.toml in 0.8 min), so a two-core machine needs about 65 min. CI aims at 30 min of wall time and about 200 CPU min, which this run met. The 15 whole-circuit runs took 56.9 CPU min of it (3.3 to 4.3 min each by their run times, eight at a time) and the 61 model runs 27.9 CPU min. The CI run before it, of the same circuits and with the same figures, took 23.4 min and 174.0 CPU min. One whole-circuit run at tt without mismatch took 3.6 CPU min alone on an idle machine (`signoff sim signoff/tidal.toml whole --corner tt --samples 0`, 216.6 s of user+sys). Two CI runs of one earlier release, with the same figures, took 135.1 CPU min on an idle host and 181.6 CPU min on a shared one, so the CPU time moves by a third or more with the load on the host. On the full extraction of the drawn array one whole run took 20.7 CPU min in an earlier release, which is why the benches use the merged extraction.
 
 The simulated whole circuit contains 899 MOSFET instances (15 trim DACs of 33, 22 switch cells of 14, the merged array of 34, bias 19, memory 20 and comparator 23) and 5 MIM capacitors, as counted in the netlist of a whole-circuit run. The drawn array holds 1,155 unit devices, 975 of them active and 180 dummies.
 
