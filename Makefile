@@ -29,7 +29,7 @@ $(BUILD)/model_tb.vvp: $(MODEL) | $(BUILD)
 # ------------------------------------------------------------------------------
 # Leaf netlists
 # ------------------------------------------------------------------------------
-CELLS    := tidal_bias tidal_array tidal_trim tidal_switch tidal_memory tidal_comparator
+CELLS    := tidal_bias tidal_array tidal_trim tidal_switch tidal_switch_lsb tidal_memory tidal_comparator
 NETLISTS := $(CELLS:%=$(BUILD)/cells/%.spice)
 XSCHEM   ?= xschem
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
@@ -55,17 +55,21 @@ $(BUILD)/cells:
 	mkdir -p $@
 
 # ------------------------------------------------------------------------------
-# Drawn unit array
+# Drawn blocks
 # ------------------------------------------------------------------------------
 MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/tidal_array.gds $(BUILD)/layout/tidal_array_merged.spice
+# Every layout/tidal_*.tcl draws the block of its name.
+DRAWN   := $(sort $(patsubst layout/%.tcl,%,$(filter-out layout/extract_%.tcl,$(wildcard layout/tidal_*.tcl))))
+GDS     := $(DRAWN:%=$(BUILD)/layout/%.gds)
+
+layout: $(GDS) $(BUILD)/layout/tidal_array_merged.spice
 
 # Magic exits 0 after a Tcl error in batch mode, so the log decides.
-$(BUILD)/layout/tidal_array.gds: layout/tidal_array.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(BUILD)/layout; rm -f $@
-	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/magic.log 2>&1 < /dev/null
-	@grep -q "^tidal_array written" $(BUILD)/layout/magic.log && test -s $@ || { cat $(BUILD)/layout/magic.log; rm -f $@; echo "magic failed on $<"; exit 1; }
+	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 < /dev/null
+	@grep -q "^$* written" $(BUILD)/layout/$*.log && test -s $@ || { cat $(BUILD)/layout/$*.log; rm -f $@; echo "magic failed on $<"; exit 1; }
 
 # The models configuration simulates this extraction, with the parallel units
 # of each source merged into one device, to keep a whole-circuit run within its
@@ -75,12 +79,14 @@ $(BUILD)/layout/tidal_array_merged.spice: layout/extract_merged.tcl $(BUILD)/lay
 	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/merged.log 2>&1 < /dev/null
 	@grep -q "^tidal_array_merged written" $(BUILD)/layout/merged.log && test -s $@ || { cat $(BUILD)/layout/merged.log; rm -f $@; echo "magic failed on $<"; exit 1; }
 
-# The picture in doc/ is committed, so it is redrawn only on request. The
+# The pictures in doc/ are committed, so they are redrawn only on request. The
 # Python must have the klayout module.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-picture: $(BUILD)/layout/tidal_array.gds
-	$(KLAYOUT_PYTHON) layout/plot_array.py $< doc/tidal_array.png --width 360
+picture: $(GDS)
+	for cell in $(DRAWN); do \
+	    $(KLAYOUT_PYTHON) layout/plot_array.py $(BUILD)/layout/$$cell.gds doc/$$cell.png --width 360 || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Logic testbenches

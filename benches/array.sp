@@ -50,13 +50,13 @@ Xsw_m12 vdd 0 vbc src_m12 meas_m12 0 0 hi 0 tidal_switch
 Xsw_m13 vdd 0 vbc src_m13 meas_m13 0 0 hi 0 tidal_switch
 Xsw_m14 vdd 0 vbc src_m14 meas_m14 0 0 hi 0 tidal_switch
 * binary and extra cascodes sized as in the core
-Xsw_l0  vdd 0 vbc src_l0  meas_l0  0 0 hi 0 tidal_switch wc=0.95 lc=7.6
-Xsw_l1  vdd 0 vbc src_l1  meas_l1  0 0 hi 0 tidal_switch wc=1.05 lc=4.2
-Xsw_l2  vdd 0 vbc src_l2  meas_l2  0 0 hi 0 tidal_switch wc=1.05 lc=2.1
-Xsw_l3  vdd 0 vbc src_l3  meas_l3  0 0 hi 0 tidal_switch wc=1.25 lc=1.25
-Xsw_l4  vdd 0 vbc src_l4  meas_l4  0 0 hi 0 tidal_switch wc=1.6 lc=0.8
-Xsw_l5  vdd 0 vbc src_l5  meas_l5  0 0 hi 0 tidal_switch wc=2.4 lc=0.6
-Xsw_x   vdd 0 vbc src_x   meas_x   0 0 hi 0 tidal_switch wc=1 lc=7.1
+Xsw_l0  vdd 0 vbc src_l0  meas_l0  0 0 hi 0 tidal_switch_lsb wc=0.95 lc=7.6
+Xsw_l1  vdd 0 vbc src_l1  meas_l1  0 0 hi 0 tidal_switch_lsb wc=1.05 lc=4.2
+Xsw_l2  vdd 0 vbc src_l2  meas_l2  0 0 hi 0 tidal_switch_lsb wc=1.05 lc=2.1
+Xsw_l3  vdd 0 vbc src_l3  meas_l3  0 0 hi 0 tidal_switch_lsb wc=1.25 lc=1.25
+Xsw_l4  vdd 0 vbc src_l4  meas_l4  0 0 hi 0 tidal_switch_lsb wc=1.6 lc=0.8
+Xsw_l5  vdd 0 vbc src_l5  meas_l5  0 0 hi 0 tidal_switch_lsb wc=2.4 lc=0.6
+Xsw_x   vdd 0 vbc src_x   meas_x   0 0 hi 0 tidal_switch_lsb wc=1 lc=7.1
 
 * compare node level, as the memory holds it while sampling
 Vmeas_m0  meas_m0  0 {0.53*vdd}

@@ -75,7 +75,7 @@ def wire_loads(core_text):
 def cascode_sizes(core_text):
     """Cascode parameters of the binary and extra switches, as the core sets them."""
     sizes = {}
-    for name, params in re.findall(r"(?im)^Xsw_(l\d|x)\s.*?\btidal_switch((?:\s+\w+=\S+)*)\s*$", core_text):
+    for name, params in re.findall(r"(?im)^Xsw_(l\d|x)\s.*?\btidal_switch_lsb((?:\s+\w+=\S+)*)\s*$", core_text):
         sizes[name.lower()] = params.strip()
     missing = [name for name in [f"l{k}" for k in range(6)] + ["x"] if name not in sizes]
     if missing:
@@ -160,8 +160,8 @@ def deck(header, netlist, loads, cascodes, plan=FIVE_DECISIONS):
     lines += ["", "Idelta 0 src_m0 dc 0", ""]
 
     for k in range(6):
-        lines.append(f"Xsw_l{k} vdd 0 vbc src_l{k} iout 0 cal_reference 0 sel_r tidal_switch {cascodes[f'l{k}']}")
-    lines.append(f"Xsw_x vdd 0 vbc src_x 0 0 cal_reference 0 sel_r tidal_switch {cascodes['x']}")
+        lines.append(f"Xsw_l{k} vdd 0 vbc src_l{k} iout 0 cal_reference 0 sel_r tidal_switch_lsb {cascodes[f'l{k}']}")
+    lines.append(f"Xsw_x vdd 0 vbc src_x 0 0 cal_reference 0 sel_r tidal_switch_lsb {cascodes['x']}")
     lines.append("Vprobe_ref cal_reference cal 0")
 
     lines += [

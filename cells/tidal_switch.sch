@@ -14,12 +14,10 @@ C {devices/iopin.sym} -100 200 0 0 {name=p6 lab=dump}
 C {devices/iopin.sym} -100 240 0 0 {name=p7 lab=cal}
 C {devices/ipin.sym} -100 280 0 0 {name=p8 lab=on}
 C {devices/ipin.sym} -100 320 0 0 {name=p9 lab=sel}
-T {cascode, W = wc and L = lc. The default W 4, L 0.5 gives a low
-Vsg at the 640 nA MSB cell. The binary bits and the extra source
-pass W/L scaled with their current, at a width near 1 um, where
-the narrow-width rise of |Vth| is small, so every unit drain sits
-within about 11 mV of the mains' at each corner.} 160 -200 0 0 0.3 0.3 {layer=11}
-C {sky130_fd_pr/pfet_01v8.sym} 260 120 0 0 {name=MC model=pfet_01v8 W=wc L=lc ad="'wc*0.29'" as="'wc*0.29'" pd="'2*(wc+0.29)'" ps="'2*(wc+0.29)'" nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
+T {cascode W 4, L 0.5: a low Vsg at the 640 nA
+MSB cell. The binary bits and the extra source use
+tidal_switch_lsb, whose cascode scales with the bit.} 160 -200 0 0 0.3 0.3 {layer=11}
+C {sky130_fd_pr/pfet_01v8.sym} 260 120 0 0 {name=MC model=pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
 N 280 150 380 150 {lab=nd}
 C {devices/lab_pin.sym} 380 150 0 1 {name=l1 sig_type=std_logic lab=nd}
 N 240 120 200 120 {lab=vbc}

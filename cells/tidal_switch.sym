@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @wc=4 @lc=0.5 @symname wc=@wc lc=@lc"
-template="name=x1 wc=4 lc=0.5"
+format="@name @pinlist @symname"
+template="name=x1"
 }
 V {}
 S {}
@@ -37,6 +37,3 @@ T {dump} 155 4 0 1 0.2 0.2 {layer=7}
 T {cal} 155 24 0 1 0.2 0.2 {layer=7}
 T {@symname} 0 -10 0 0 0.3 0.3 {hcenter=true}
 T {@name} -160 -95 0 0 0.2 0.2 {}
-T {The @wc=4 and @lc=0.5 tokens print nothing on an instance line. They
-put the defaults on the .subckt line, where a cell netlisted on its own
-(top_is_subckt) would otherwise carry no parameters.} -160 80 0 0 0.15 0.15 {layer=8}

@@ -127,14 +127,14 @@ def test_wire_loads_come_from_the_core():
 
 
 def test_cascode_sizes_come_from_the_core():
-    core = "\n".join([f"Xsw_l{k} vdd vss vbc src_l{k} iout vss cal on_l_{k} sel_r tidal_switch wc={k + 1} lc={9 - k}"
-                      for k in range(6)] + ["Xsw_x  vdd vss vbc src_x  vss  vss cal vss    sel_r tidal_switch wc=1 lc=7.1",
+    core = "\n".join([f"Xsw_l{k} vdd vss vbc src_l{k} iout vss cal on_l_{k} sel_r tidal_switch_lsb wc={k + 1} lc={9 - k}"
+                      for k in range(6)] + ["Xsw_x  vdd vss vbc src_x  vss  vss cal vss    sel_r tidal_switch_lsb wc=1 lc=7.1",
                                             "Xsw_m0 vdd vss vbc src_m0 iout vss cal on_m_0 sel_m_0 tidal_switch"])
     sizes = compare.cascode_sizes(core)
     assert sizes["l0"] == "wc=1 lc=9" and sizes["l5"] == "wc=6 lc=4" and sizes["x"] == "wc=1 lc=7.1"
     text = compare.deck("header.spice", "cells.spice", {"cal": "30f", "ref": "30f"}, sizes)
-    assert re.search(r"(?m)^Xsw_l5 .* tidal_switch wc=6 lc=4$", text)
-    assert re.search(r"(?m)^Xsw_x .* tidal_switch wc=1 lc=7.1$", text)
+    assert re.search(r"(?m)^Xsw_l5 .* tidal_switch_lsb wc=6 lc=4$", text)
+    assert re.search(r"(?m)^Xsw_x .* tidal_switch_lsb wc=1 lc=7.1$", text)
     with pytest.raises(ValueError):
         compare.cascode_sizes(core.replace("Xsw_l3", "* Xsw_l3"))
 
