@@ -10,12 +10,14 @@ file mkdir $work_dir
 cd $work_dir
 
 drc off
-gds read ../tidal_array.gds
+addpath ..
 load tidal_array
 select top cell
 
-extract no all
-extract do capacitance
+# Every extraction option stays on (coupling included) but resistance.
+# `extract no all` followed by `extract do capacitance` and `extract do
+# coupling` gave coupling capacitors hundreds of times too large.
+extract no resistance
 extract do aliases
 extract all
 
