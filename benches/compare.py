@@ -12,6 +12,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import netlist  # noqa: E402
+
 CORE = ROOT / "spice" / "tidal_core.spice"
 
 # ------------------------------------------------------------------------------
@@ -50,37 +53,55 @@ class Plan:
 # the bracket never flips and fails the bench.
 FIVE_DECISIONS = Plan(codes=(16, 24, 20, 18, 17), bracket=0.15, halvings=4)
 
-LOADED_NODES  = ("cal", "ref", "iout", "vbc")
+TRIM_BITS     = 5
+EXTRA_PORTS   = ("cal", "cal_cell", "cal_reference", "dump_cell", "out_cell", "src_m0")
 ERROR         = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|"
                            r"Timestep too small|no such vector|failed!", re.M)
 STEP          = re.compile(r"^step (.*)$", re.M)
 REFERENCE     = re.compile(r"^reference_a (\S+)\s*$", re.M)
+CELL_DC       = re.compile(r"^cell_dc_a (\S+)\s*$", re.M)
+WINDOW        = re.compile(r"^window (.*)$", re.M)
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def wire_loads(core_text):
-    """The core's estimated wire capacitors on the nodes that this bench holds."""
-    loads = {}
-    for node, value in re.findall(r"(?im)^C\w*\s+(\w+)\s+vss\s+(\S+)\s*$", core_text):
-        if node in LOADED_NODES:
-            loads[node] = value
-    missing = [node for node in ("cal", "ref") if node not in loads]
-    if missing:
-        raise ValueError(f"no wire load on {', '.join(missing)} in the core netlist")
-    return loads
+def compare_core(core_text):
+    """tidal_core as tidal_core_compare: cell 0 with its trim DAC against the reference.
 
+    Every instance keeps its place, so a mismatch sample draws the same
+    devices as in the core. Trim DACs 1 to 14 come last in the core and are
+    left out: they are static and load only vbp. Cell 0's three drains
+    and the reference switches' cal drains leave on ports of their own, for
+    the probes, and src_m0 takes the injected delta.
+    """
+    ports, body = netlist.subckt(core_text)
+    names = [netlist.instance(line) for line in body]
+    for name in ("xsw_m0", "xmemory", "xcomparator", "xtrim0"):
+        if name not in names:
+            raise ValueError(f"no {name} in the core netlist")
+    trims = [k for k, name in enumerate(names) if name and name.startswith("xtrim")]
+    analog = [k for k, name in enumerate(names) if name in ("xmemory", "xcomparator") or
+              (name and name.startswith("xsw_"))]
+    if min(trims) < max(analog):
+        raise ValueError("a trim DAC comes ahead of a switch, the memory or the comparator in the core, "
+                         "so a deck without trim DACs 1 to 14 would shift their mismatch draws")
 
-def cascode_sizes(core_text):
-    """Cascode parameters of the binary and extra switches, as the core sets them."""
-    sizes = {}
-    for name, params in re.findall(r"(?im)^Xsw_(l\d|x)\s.*?\btidal_switch_lsb((?:\s+\w+=\S+)*)\s*$", core_text):
-        sizes[name.lower()] = params.strip()
-    missing = [name for name in [f"l{k}" for k in range(6)] + ["x"] if name not in sizes]
-    if missing:
-        raise ValueError(f"no switch {', '.join(missing)} in the core netlist")
-    return sizes
+    kept = []
+    for line, name in zip(body, names):
+        if name and re.fullmatch(r"xtrim([1-9]|1[0-4])", name):
+            continue
+        fields = line.split()
+        if name == "xsw_m0":
+            fields[5], fields[6], fields[7] = "out_cell", "dump_cell", "cal_cell"
+        elif name and re.fullmatch(r"xsw_(l\d|x)", name):
+            fields[7] = "cal_reference"
+        kept.append(" ".join(fields) if name else line)
+
+    used = [port for port in ports if not re.fullmatch(r"trim(_b)?_(\d+)", port)
+            or int(port.rsplit("_", 1)[1]) < TRIM_BITS]
+    ports = used + list(EXTRA_PORTS)
+    return "\n".join([".subckt tidal_core_compare " + " ".join(ports)] + kept + [".ends"]), ports
 
 
 def pwl(name, changes, start=0):
@@ -103,8 +124,14 @@ def trim_changes(bit, plan):
 
 
 def decision(delta, plan):
-    """Control lines of one run with the injected delta (LSB) in set variable delta."""
+    """Control lines of one run with the injected delta (LSB) in set variable delta.
+
+    Each window line gives the cell current averaged over one decision's
+    integration, for the model's correction by decision position.
+    """
     reads = "\n".join(f"meas tran qlevel{k} find v(q) at={time}u" for k, time in enumerate(plan.read_us))
+    windows = "\n".join(f"meas tran window{k} avg i(Vprobe_cell) from={start}u to={strobe}u"
+                         for k, (start, strobe) in enumerate(zip(plan.bit_start_us, plan.strobe_us)))
     flags = "\n".join(f"""if qlevel{k} > half
   set flag{k} = 1
 else
@@ -112,27 +139,49 @@ else
 end""" for k in range(len(plan.read_us)))
     last = len(plan.read_us) - 1
     listed = " ".join(f"$flag{k}" for k in range(len(plan.read_us)))
+    averaged = " ".join(f"$&window{k}" for k in range(len(plan.read_us)))
     return f"""set delta = {delta}
 let current = $delta * $lsb
 alter Idelta dc = $&current
 tran 50n {plan.stop_us:.2f}u 0 100n
 {reads}
+{windows}
 meas tran icell avg i(Vprobe_cell) from={plan.bit_start_us[-1]}u to={plan.strobe_us[-1]}u
 meas tran iref avg i(Vprobe_ref) from={plan.sample_end_us - 1}u to={plan.sample_end_us}u
 let half = v(vdd)[0] / 2
 {flags}
 set flag = $flag{last}
 echo "step $delta {listed} $&icell $&qlevel{last}"
+echo "window $delta {averaged}"
 """
 
 
-def deck(header, netlist, loads, cascodes, plan=FIVE_DECISIONS):
-    mains = [f"src_m{k}" for k in range(14, -1, -1)]
-    array_ports = " ".join(mains + [f"src_l{k}" for k in range(5, -1, -1)] + ["src_x"])
+def core_nodes(ports):
+    """Bench nodes of the compare core's ports."""
+    nodes = []
+    for port in ports:
+        trim = re.fullmatch(r"trim(_b)?_(\d)", port)
+        if port == "vss":
+            nodes.append("0")
+        elif trim:
+            nodes.append(f"{'tb' if trim.group(1) else 't'}{trim.group(2)}")
+        elif port == "sel_m_0":
+            nodes.append("sel_cell")
+        elif re.fullmatch(r"on_m_\d+|sel_m_\d+|on_l_\d", port):
+            nodes.append("0")
+        else:
+            nodes.append(port)
+    return " ".join(nodes)
+
+
+def deck(header, cells, core_text, plan=FIVE_DECISIONS, search=True):
+    """The compare deck: a zero-delta run, then, with search, the bracket and bisection."""
+    core, ports = compare_core(core_text)
     lines = [
         "TIDAL compare path: net threshold of memory and comparator",
         f".include {header}",
-        f".include {netlist}",
+        f".include {cells}",
+        core,
         ".options reltol=1e-4",
         ".options klu",   # same threshold as the default solver, a fifth less CPU
         "",
@@ -142,35 +191,17 @@ def deck(header, netlist, loads, cascodes, plan=FIVE_DECISIONS):
         "Rbridge iout 0 50k",
         "Cbridge iout 0 5p",
         "",
-        "Xbias vdd 0 iref vbp vbc vbnc vcmp tidal_bias",
-        f"Xarray vdd vbp {array_ports} tidal_array",
-        "",
-        # Cell 0 with its trim DAC is the cell under test. The other trim
-        # DACs are left out: they are static, load only vbp, and triple the
-        # time of every run.
-        "Xtrim0 vdd vbp src_m0 0 t4 t3 t2 t1 t0 tb4 tb3 tb2 tb1 tb0 tidal_trim",
-        "Xsw_m0 vdd 0 vbc src_m0 iout 0 cal_cell 0 sel_cell tidal_switch",
+        f"Xcore {core_nodes(ports)} tidal_core_compare",
         "Vprobe_cell cal_cell cal 0",
-    ]
-    for k in range(1, 15):
-        lines.append(f"Xsw_m{k} vdd 0 vbc src_m{k} iout 0 cal 0 0 tidal_switch")
-
-    # The delta enters at the cell's source node, ahead of its cascode and
-    # switch, so the compare node can never rise above the cell's source.
-    lines += ["", "Idelta 0 src_m0 dc 0", ""]
-
-    for k in range(6):
-        lines.append(f"Xsw_l{k} vdd 0 vbc src_l{k} iout 0 cal_reference 0 sel_r tidal_switch_lsb {cascodes[f'l{k}']}")
-    lines.append(f"Xsw_x vdd 0 vbc src_x 0 0 cal_reference 0 sel_r tidal_switch_lsb {cascodes['x']}")
-    lines.append("Vprobe_ref cal_reference cal 0")
-
-    lines += [
-        "",
-        "Xmemory vdd 0 cal ref vbnc vcmp sample preset tidal_memory",
-        "Xcomparator vdd 0 cal ref strobe q tidal_comparator",
+        "Vprobe_ref  cal_reference cal 0",
+        "Vprobe_dump dump_cell 0 0",
+        "Vprobe_out  out_cell iout 0",
         "Cq q 0 5f",
+        "",
+        # The delta enters at the cell's source node, ahead of its cascode and
+        # switch, so the compare node can never rise above the cell's source.
+        "Idelta 0 src_m0 dc 0",
     ]
-    lines += [f"Cw_{node} {node} 0 {value}" for node, value in loads.items()]
 
     # control lines
     presets = [plan.swap_us]
@@ -188,7 +219,7 @@ def deck(header, netlist, loads, cascodes, plan=FIVE_DECISIONS):
     lines += pwl("sel_cell", [plan.swap_us])
     lines += pwl("preset", preset_changes)
     lines += pwl("strobe", strobe_changes)
-    for bit in range(5):
+    for bit in range(TRIM_BITS):
         start, changes = trim_changes(bit, plan)
         lines += pwl(f"t{bit}", changes, start=start)
         lines += pwl(f"tb{bit}", changes, start=1 - start)
@@ -197,7 +228,14 @@ def deck(header, netlist, loads, cascodes, plan=FIVE_DECISIONS):
         "",
         ".control",
         "set num_threads=1",
-        "save v(q) v(vdd) i(Vprobe_cell) i(Vprobe_ref)",
+        "save v(q) v(vdd) i(Vprobe_cell) i(Vprobe_ref) i(Vprobe_dump) i(Vprobe_out)",
+        "",
+        "* cell 0 at the dump, at the first code, for the model's check of",
+        "* mismatch draws. Its off drains leak, so all three are summed.",
+        "op",
+        "let cell_dc = i(Vprobe_dump) + i(Vprobe_cell) + i(Vprobe_out)",
+        'echo "cell_dc_a $&cell_dc"',
+        "destroy all",
         "",
         "* first run at zero delta: reference and the predicted threshold",
         "set lsb = 0",
@@ -211,32 +249,34 @@ def deck(header, netlist, loads, cascodes, plan=FIVE_DECISIONS):
         "set low = \"$&low_value\"",
         "set high = \"$&high_value\"",
         "destroy all",
-        "",
-        "* bracket, then bisection by count where the ends differ",
-        decision("$low", plan),
-        "set low_flag = $flag",
-        "destroy all",
-        decision("$high", plan),
-        "set high_flag = $flag",
-        "destroy all",
-        "if $low_flag = 0",
-        "  if $high_flag = 1",
-        f"    repeat {plan.halvings}",
-        "      let middle = ($low + $high) / 2",
-        "      set middle = \"$&middle\"",
-        indent(decision("$middle", plan), 6),
-        "      if $flag = 1",
-        "        set high = $middle",
-        "      else",
-        "        set low = $middle",
-        "      end",
-        "      destroy all",
-        "    end",
-        "  end",
-        "end",
-        ".endc",
-        ".end",
     ]
+    if search:
+        lines += [
+            "",
+            "* bracket, then bisection by count where the ends differ",
+            decision("$low", plan),
+            "set low_flag = $flag",
+            "destroy all",
+            decision("$high", plan),
+            "set high_flag = $flag",
+            "destroy all",
+            "if $low_flag = 0",
+            "  if $high_flag = 1",
+            f"    repeat {plan.halvings}",
+            "      let middle = ($low + $high) / 2",
+            "      set middle = \"$&middle\"",
+            indent(decision("$middle", plan), 6),
+            "      if $flag = 1",
+            "        set high = $middle",
+            "      else",
+            "        set low = $middle",
+            "      end",
+            "      destroy all",
+            "    end",
+            "  end",
+            "end",
+        ]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -247,7 +287,7 @@ def indent(text, spaces):
 # ------------------------------------------------------------------------------
 # Results
 # ------------------------------------------------------------------------------
-def read_log(text, plan=FIVE_DECISIONS):
+def read_log(text, plan=FIVE_DECISIONS, least_runs=3):
     """Reference current (A) and the runs [(delta, flags, cell current)] of one deck."""
     if ERROR.search(text):
         raise ValueError(f"ngspice failed: {ERROR.search(text).group(0).strip()}")
@@ -268,9 +308,37 @@ def read_log(text, plan=FIVE_DECISIONS):
         if not (np.isfinite(delta) and np.isfinite(cell) and np.isfinite(level)):
             raise ValueError(f"garbled run: {line}")
         runs.append((delta, tuple(int(flag) for flag in fields[1:1 + decisions]), cell))
-    if len(runs) < 3:
-        raise ValueError("the deck made fewer than three runs")
+    if len(runs) < least_runs:
+        raise ValueError(f"the deck made fewer than {least_runs} runs")
     return reference, runs
+
+
+def read_windows(text, plan):
+    """Cell current (A) averaged over each decision's integration, in the zero-delta run."""
+    for line in WINDOW.findall(text):
+        fields = line.split()
+        if len(fields) != 1 + len(plan.codes):
+            raise ValueError(f"garbled window line: {line}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ValueError(f"garbled window line: {line}") from None
+        if not all(np.isfinite(values)):
+            raise ValueError(f"garbled window line: {line}")
+        if values[0] == 0:
+            return values[1:]
+    raise ValueError("the deck printed no windows of its zero-delta run")
+
+
+def read_cell_dc(text):
+    """Cell 0's whole current (A) at the first code, from the deck's operating point."""
+    found = CELL_DC.findall(text)
+    if len(found) != 1:
+        raise ValueError("the deck printed no single cell_dc_a line")
+    value = float(found[0])
+    if not np.isfinite(value) or value <= 0:
+        raise ValueError(f"cell 0 current {value} at the dump is not positive")
+    return value
 
 
 def threshold(runs, reference, plan=FIVE_DECISIONS):
@@ -301,17 +369,14 @@ def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
+        cells = os.environ["SIGNOFF_NETLIST"]
     except KeyError as missing:
         print(f"compare: {missing.args[0]} is not set", file=sys.stderr)
         return 2
 
     try:
-        core = CORE.read_text()
-        loads = wire_loads(core)
-        cascodes = cascode_sizes(core)
         path = folder / "compare.sp"
-        path.write_text(deck(header, netlist, loads, cascodes))
+        path.write_text(deck(header, cells, CORE.read_text()))
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
         text = done.stdout + done.stderr
         path.with_suffix(".log").write_text(text)

@@ -11,6 +11,7 @@ RAMP = 10.0
 RESET_RELEASE = 20.25
 TRIM_START = 410.5
 STEP = 3.0
+CELLS = 15
 PATTERN = [0] + [c for k in range(1, 16) for c in (64 * k - 1, 64 * k)] + [1023]
 CAL_START_LOW = TRIM_START + STEP * len(PATTERN) + 0.5
 RESET2 = CAL_START_LOW + 1.0
@@ -110,11 +111,21 @@ out(".options klu")
 out("")
 out(".control")
 out("set num_threads=1")
-out("save v(iout) v(cal_done) v(vdd)")
+out("save v(iout) v(cal_done) v(vdd) " + " ".join(f"v(xdut.trim_{bit})" for bit in range(5 * CELLS)))
 out(f"tran 20n {STOP}u 0 {MAX_STEP}")
 out(f"meas tran t_done when v(cal_done)={{vdd/2}} rise=1")
 out(f"let cal_cycles = (t_done - {RESET_RELEASE}e-6) / 1e-6")
 out('echo "cal_cycles = $&cal_cycles"')
+out("")
+out("* trim codes at cal_done, read from the logic's outputs")
+out("let half = v(vdd)[length(v(vdd)) - 1] / 2")
+for cell in range(CELLS):
+    for bit in range(5):
+        out(f"meas tran trim_bit{bit} find v(xdut.trim_{5 * cell + bit}) at={TRIM_START - 1:.4f}u")
+    weights = " + ".join(f"(trim_bit{bit} > half) * {2 ** bit}" for bit in range(5))
+    out(f"let trim_code = {weights}")
+    out(f'echo "cal_trim {cell} $&trim_code"')
+out("")
 for label, start in (("trim", TRIM_START), ("raw", RAW_START)):
     for index, code in enumerate(PATTERN):
         at = start + STEP * index + STEP - 0.1

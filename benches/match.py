@@ -12,12 +12,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
+import compare    # noqa: E402
 import linearity  # noqa: E402
 import model      # noqa: E402
 
 WHOLE    = ROOT / "benches" / "whole.sp"
 BOUNDARY = tuple(64 * k for k in range(16))
 VOIDED   = re.compile(r"time reversal|simulation\(s\) aborted|Timestep too small", re.I)
+GIVEN    = "given_trims.txt"
 
 
 # ------------------------------------------------------------------------------
@@ -44,6 +46,69 @@ def read_whole(log):
     return transfers
 
 
+def read_trims(log):
+    """{cell: trim code} at cal_done from the cal_trim lines of a whole run."""
+    trims = {}
+    for line in log.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "cal_trim":
+            continue
+        try:
+            cell, code = int(fields[1]), float(fields[2])
+        except (IndexError, ValueError):
+            raise ValueError(f"garbled cal_trim line: {line!r}") from None
+        if len(fields) != 3 or cell in trims or not 0 <= cell < model.CELLS or code not in range(32):
+            raise ValueError(f"garbled cal_trim line: {line!r}")
+        trims[cell] = int(code)
+    if sorted(trims) != list(range(model.CELLS)):
+        raise ValueError(f"the whole run printed trim codes for {len(trims)} cells, not {model.CELLS}")
+    return trims
+
+
+# ------------------------------------------------------------------------------
+# Model's decisions
+# ------------------------------------------------------------------------------
+def read_parameters(text):
+    """{(name, index): value} of a model parameter file."""
+    values = {}
+    for line in text.splitlines():
+        name, index, value = line.split()
+        values[(name, int(index))] = float(value)
+    return values
+
+
+def decision_errors(parameters, trims):
+    """Signed decision error (LSB) of the model at each cell, given the transistors' trim codes.
+
+    Along the search path that ends at the transistors' code, each trial is
+    one the transistors kept or cleared. A model level above the threshold at
+    a kept trial, or below it at a cleared one, is an error of that size, and
+    the cell takes its largest. A positive error reads the cell high.
+    """
+    stored = sum(parameters[("bit", b)] for b in range(model.BITS)) + parameters[("extra", 0)]
+    threshold = parameters[("threshold_lsb", 0)]
+    errors = {}
+    for cell, code in trims.items():
+        worst = 0.0
+        kept = 0
+        for bit in range(model.TRIM_BITS - 1, -1, -1):
+            trial = kept | (1 << bit)
+            current = parameters[("main", cell)] + sum(parameters[("trim", model.TRIM_BITS * cell + b)]
+                                                       for b in range(model.TRIM_BITS) if (trial >> b) & 1)
+            level = ((current - stored) / stored * compare.REFERENCE_LSB
+                     + parameters[("decision_lsb", model.decision_index(trial))])
+            error = level - threshold
+            if (code >> bit) & 1:
+                kept = trial
+                error = max(error, 0.0)
+            else:
+                error = min(error, 0.0)
+            if abs(error) > abs(worst):
+                worst = error
+        errors[cell] = worst
+    return errors
+
+
 # ------------------------------------------------------------------------------
 # Comparison
 # ------------------------------------------------------------------------------
@@ -63,37 +128,48 @@ def main():
     environment = model.bench_environment("match")
     if environment is None:
         return 2
-    folder, header, netlist, temp = environment
+    folder, header, cells, temp = environment
 
     try:
-        files, figures = model.characterise(folder, header, netlist, temp)
-        transfers, trims, closest = model.run_model(folder, files)
+        files, figures = model.characterise(folder, header, cells, temp)
+
+        log = model.run_ngspice(folder / "match_whole.sp", whole_deck(header, cells))
+        whole = read_whole(log)
+        whole_trims = read_trims(log)
+        (folder / GIVEN).write_text("".join(f"{whole_trims[k]}\n" for k in range(model.CELLS)))
+
+        transfers, trims, closest = model.run_model(folder, files, given=GIVEN)
         modelled = {label: dict(zip(codes.tolist(), values.tolist()))
                     for label, (codes, values) in transfers.items()}
-
-        log = model.run_ngspice(folder / "match_whole.sp", whole_deck(header, netlist))
-        whole = read_whole(log)
 
         off = sorted(set(whole["trim"]) - set(BOUNDARY))
         boundary = errors(whole["trim"], modelled["trim"], BOUNDARY)
         off_boundary = errors(whole["trim"], modelled["trim"], off)
+        given = errors(whole["trim"], modelled["given"], sorted(whole["trim"]))
         raw = errors(whole["raw"], modelled["raw"], sorted(whole["raw"]))
-    except (OSError, ValueError) as error:
+        decided = decision_errors(read_parameters((folder / files["corner"]).read_text()), whole_trims)
+    except (OSError, ValueError, KeyError) as error:
         print(f"match: {error}", file=sys.stderr)
         return 1
 
+    agree = sum(trims[k] == whole_trims[k] for k in range(model.CELLS))
     print(f"error_lsb = {worst(boundary):.4f}")
     print(f"off_boundary_error_lsb = {worst(off_boundary):.4f}")
+    print(f"given_error_lsb = {worst(given):.4f}")
     print(f"raw_error_lsb = {worst(raw):.4f}")
+    print(f"cells_agree = {agree}")
+    print(f"decision_error_mean_lsb = {sum(decided.values()) / len(decided):+.5f}")
     print(f"closest_decision_lsb = {closest:.4f}")
     print(f"threshold_lsb = {figures['threshold_lsb']:.4f}")
     print(f"fullscale_whole_ua = {whole['trim'][1023] * 1e6:.4f}")
     print(f"fullscale_model_ua = {modelled['trim'][1023] * 1e6:.4f}")
-    print("# trim codes " + " ".join(str(trims[k]) for k in range(model.CELLS)))
+    print("# trim codes, model   " + " ".join(f"{trims[k]:2d}" for k in range(model.CELLS)))
+    print("# trim codes, whole   " + " ".join(f"{whole_trims[k]:2d}" for k in range(model.CELLS)))
+    print("# decision error (LSB) " + " ".join(f"{decided[k]:+.3f}" for k in range(model.CELLS)))
     for code in sorted(whole["trim"]):
         difference = (boundary | off_boundary)[code]
         print(f"# code {code:4d} whole {whole['trim'][code]:.6e} model {modelled['trim'][code]:.6e} "
-              f"difference {difference:+.4f} LSB")
+              f"difference {difference:+.4f} LSB, with the whole run's trims {given[code]:+.4f} LSB")
     return 0
 
 

@@ -16,11 +16,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "scripts"))
 import compare     # noqa: E402
 import linearity   # noqa: E402
+import netlist     # noqa: E402
 
 CORE       = ROOT / "spice" / "tidal_core.spice"
 MODEL_BENCH = ROOT / "build" / "model_tb.vvp"
 
 BIAS_LINES = ("vcmp",)
+DUMP_PROBE = "dump_m0"     # cell 0's dump, for its whole current beside the compare deck's
 CELLS      = 15
 BITS       = 6
 TRIM_BITS  = 5
@@ -39,41 +41,17 @@ VALUE = re.compile(r"^value (\S+) (\S+) (\d+) (\S+)\s*$", re.M)
 # ------------------------------------------------------------------------------
 # Core with every source on its own probe
 # ------------------------------------------------------------------------------
-def logical_lines(text):
-    """SPICE lines with their continuation lines joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def probe_core(core_text):
     """tidal_core as tidal_core_probe: each switch's out and cal on a probe port.
 
-    Every source instance keeps its place, so a mismatch sample draws the
-    same devices as in the core itself. Memory, comparator and wire loads
-    come last in the core and are left out: in DC they only leave the compare
-    node and its replica floating. The dump stays where the core puts it.
+    Every instance keeps its place, so a mismatch sample draws the same
+    devices as in the core itself. The dump stays where the core puts it.
     """
-    lines = logical_lines(core_text)
-    heads = [k for k, line in enumerate(lines) if re.match(r"(?i)^\.subckt\s+tidal_core\s", line)]
-    if len(heads) != 1:
-        raise ValueError("no single .subckt tidal_core in the core netlist")
-    head = heads[0]
-    ends = [k for k in range(head, len(lines)) if re.match(r"(?i)^\.ends\b", lines[k])]
-    if not ends:
-        raise ValueError("tidal_core has no .ends")
-    body = lines[head + 1:ends[0]]
-
+    ports, body = netlist.subckt(core_text)
     probes = []
     rewritten = []
     for line in body:
         fields = line.split()
-        if fields and re.match(r"(?i)^(Xmemory|Xcomparator|Cw_)", fields[0]):
-            continue
         match = re.match(r"(?i)^Xsw_(m\d+|l\d|x)$", fields[0]) if fields else None
         if match:
             name = match.group(1).lower()
@@ -81,6 +59,8 @@ def probe_core(core_text):
                 raise ValueError(f"switch line with {len(fields)} fields: {line}")
             fields[5] = f"probe_{name}"
             fields[7] = f"probe_{name}"
+            if name == "m0":
+                fields[6] = DUMP_PROBE
             probes.append(f"probe_{name}")
             line = " ".join(fields)
         rewritten.append(line)
@@ -91,8 +71,7 @@ def probe_core(core_text):
         raise ValueError(f"the core's switches do not match the array: missing {missing or 'none'}, "
                          f"{len(probes)} found")
 
-    ports = lines[head].split()[2:]
-    header = ".subckt tidal_core_probe " + " ".join(ports + list(BIAS_LINES) + sorted(expected))
+    header = ".subckt tidal_core_probe " + " ".join(ports + list(BIAS_LINES) + sorted(expected) + [DUMP_PROBE])
     return "\n".join([header] + rewritten + [".ends"]), ports, sorted(expected)
 
 
@@ -179,12 +158,12 @@ def temperature_block(temp, points, probes):
     return lines
 
 
-def source_deck(header, netlist, core_text, plan):
+def source_deck(header, cells, core_text, plan):
     probe_text, ports, probes = probe_core(core_text)
     lines = [
         "TIDAL model: source currents of the core at each trim code",
         f".include {header}",
-        f".include {netlist}",
+        f".include {cells}",
         probe_text,
         "",
         "Vdd    vdd  0 {vdd}",
@@ -192,15 +171,17 @@ def source_deck(header, netlist, core_text, plan):
         "Rref   iref 0 100Meg",
         "Rout   iout 0 1k",
         "Blevel level 0 V = v(vcmp) * v(scale) + v(offset)",
+        ".options reltol=1e-4",   # as the compare deck, so the two agree on cell 0
         ".options klu",   # same currents as the default solver, a third less CPU
     ]
     lines += [f"V{probe} {probe} level 0" for probe in probes]
+    lines.append(f"V{DUMP_PROBE} {DUMP_PROBE} 0 0")
     lines += control_sources(ports)
-    lines.append(f"Xcore {core_nodes(ports)} {' '.join(BIAS_LINES)} {' '.join(probes)} tidal_core_probe")
+    lines.append(f"Xcore {core_nodes(ports)} {' '.join(BIAS_LINES)} {' '.join(probes)} {DUMP_PROBE} tidal_core_probe")
     lines += ["", ".control", "set num_threads=1", "let figure = 0", "op", "let high = v(vdd)", "set high = \"$&high\"",
               "let figure = high", 'echo "point 0 0 supply vdd $&figure"', "destroy all"]
     for temp, points in plan.items():
-        lines += temperature_block(temp, points, probes)
+        lines += temperature_block(temp, points, probes + [DUMP_PROBE])
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -238,7 +219,8 @@ def read_points(log, plan):
             raise ValueError(f"point line without a number: {line}")
         points[key] = value
 
-    probes = [f"probe_m{k}" for k in range(CELLS)] + [f"probe_l{b}" for b in range(BITS)] + ["probe_x", "vcmp"]
+    probes = ([f"probe_m{k}" for k in range(CELLS)] + [f"probe_l{b}" for b in range(BITS)]
+              + ["probe_x", DUMP_PROBE, "vcmp"])
     for temp, expected in plan.items():
         for code, level in expected:
             for probe in probes:
@@ -249,7 +231,7 @@ def read_points(log, plan):
     return points
 
 
-def parameters(points, temp, output_temp, threshold_lsb, iref):
+def parameters(points, temp, output_temp, threshold_lsb, offsets, iref):
     """The model's parameter lines at one temperature, with the output ratios of output_temp."""
     at = lambda code, level, probe: points[(float(output_temp if level != "cal" else temp), code, level, probe)]
     output_low, output_high = (str(level) for level in OUTPUT_LEVELS)
@@ -271,6 +253,7 @@ def parameters(points, temp, output_temp, threshold_lsb, iref):
     lines.append(f"extra 0 {at(0, 'cal', 'probe_x'):.9e}")
     lines.append(f"vcal 0 {at(0, 'cal', 'vcmp'):.6f}")
     lines.append(f"threshold_lsb 0 {threshold_lsb:.6f}")
+    lines += [f"decision_lsb {index} {offsets[index]:.6f}" for index in sorted(offsets)]
     lines.append(f"iref 0 {iref:.6e}")
     lines.append(f"vdd 0 {points[(0.0, 0, 'supply', 'vdd')]:.6f}")
     return "\n".join(lines) + "\n"
@@ -297,15 +280,58 @@ def reference_lsb(points, temp):
 # ------------------------------------------------------------------------------
 # Compare-path threshold
 # ------------------------------------------------------------------------------
-def compare_threshold(folder, header, netlist, core):
-    """Net threshold (LSB) of memory and comparator at the first decision after the hold."""
-    text = compare.deck(header, netlist, compare.wire_loads(core), compare.cascode_sizes(core), FIRST_DECISION)
-    log = run_ngspice(folder / "model_compare.sp", text)
+# The two search paths of a cell at the first bit's threshold: after the
+# first decision each keeps the bit above the one under test on one path and
+# clears it on the other, so every later decision position is seen with both
+# trim steps that a search can take into it.
+PATHS = (compare.FIVE_DECISIONS,
+         compare.Plan(codes=(16, 8, 12, 14, 15), bracket=compare.FIVE_DECISIONS.bracket,
+                      halvings=compare.FIVE_DECISIONS.halvings))
+
+
+def decision_index(code):
+    """Index of a decision at this trial code: 2 x bit under test + the bit above it."""
+    if not 0 < code < 2 ** TRIM_BITS:
+        raise ValueError(f"trial code {code} out of range")
+    bit = (code & -code).bit_length() - 1
+    above = (code >> (bit + 1)) & 1 if bit < TRIM_BITS - 1 else 0
+    return 2 * bit + above
+
+
+def decision_offsets(windows, cell_current, lsb):
+    """Integrated less DC cell current (LSB) at each decision index, from both paths.
+
+    windows maps each plan to the currents of its zero-delta run, and
+    cell_current gives cell 0's DC current at a trim code. An index seen on
+    both paths (the first decision) takes the mean.
+    """
+    seen = {}
+    for plan, currents in windows.items():
+        for code, current in zip(plan.codes, currents):
+            seen.setdefault(decision_index(code), []).append((current - cell_current(code)) / lsb)
+    missing = [index for index in range(2 * TRIM_BITS - 1) if index not in seen]
+    if missing:
+        raise ValueError(f"no decision seen at index {missing}")
+    offsets = {index: float(np.mean(values)) for index, values in seen.items()}
+    offsets[2 * TRIM_BITS - 1] = offsets[2 * TRIM_BITS - 2]
+    return offsets
+
+
+def compare_runs(folder, header, cells, core):
+    """Threshold (LSB) at the first decision, cell 0 at the dump (A) and the windows of both paths."""
+    log = run_ngspice(folder / "model_compare.sp", compare.deck(header, cells, core, FIRST_DECISION))
     reference, runs = compare.read_log(log, FIRST_DECISION)
     found = compare.threshold(runs, reference, FIRST_DECISION)
     if found is None:
         raise ValueError(f"the first decision never flipped over {len(runs)} runs")
-    return found
+    cell_dc = compare.read_cell_dc(log)
+
+    windows = {}
+    for number, plan in enumerate(PATHS):
+        log = run_ngspice(folder / f"model_path{number}.sp", compare.deck(header, cells, core, plan, search=False))
+        compare.read_log(log, plan, least_runs=1)
+        windows[plan] = compare.read_windows(log, plan)
+    return found, cell_dc, windows
 
 
 # ------------------------------------------------------------------------------
@@ -314,56 +340,70 @@ def compare_threshold(folder, header, netlist, core):
 LABELS = ("trim", "raw", "drift")
 
 
-def run_model(folder, files):
-    """Transfers {label: (codes, values)}, trim codes and the closest decision of the model bench."""
+def run_model(folder, files, given=None):
+    """Transfers {label: (codes, values)}, the corner's trim codes and the closest decision.
+
+    With given, the name of a file of 15 trim codes in the run folder, the
+    model also sweeps the codes with those trims in place (label "given").
+    """
     if not MODEL_BENCH.exists():
         raise ValueError(f"{MODEL_BENCH.relative_to(ROOT)} is missing; run make rtl")
-    done = subprocess.run(["vvp", "-n", str(MODEL_BENCH), f"+corner={files['corner']}",
-                           f"+cold={files['cold']}", f"+hot={files['hot']}"],
-                          cwd=folder, capture_output=True, text=True)
+    arguments = ["vvp", "-n", str(MODEL_BENCH), f"+corner={files['corner']}",
+                 f"+cold={files['cold']}", f"+hot={files['hot']}"]
+    if given:
+        arguments.append(f"+given={given}")
+    done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "model_tb.log").write_text(log)
     if done.returncode != 0 or "model_tb done" not in log or re.search(r"(?m)^(ERROR|FATAL|.*error)", log):
         raise ValueError(f"the model bench failed (exit {done.returncode}); see model_tb.log")
 
-    transfers = linearity.transfer_lines(log, LABELS, "model_tb.log")
+    labels = LABELS + (("given",) if given else ())
+    transfers = linearity.transfer_lines(log, labels, "model_tb.log")
     trims = {}
     closest = None
     for line in log.splitlines():
         fields = line.split()
         if not fields:
             continue
-        if fields[0] == "trim" and len(fields) == 3:
+        if fields[0] == "corner_trim" and len(fields) == 3:
             trims[int(fields[1])] = int(fields[2])
         elif fields[0] == "closest_decision_lsb":
             closest = float(fields[1])
     for label, points in transfers.items():
         if sorted(points) != list(range(1024)):
             raise ValueError(f"the {label} transfer holds {len(points)} codes, not 1024")
-    if closest is None or len(trims) < CELLS:
-        raise ValueError("the model bench printed no trim codes or closest decision")
+    if closest is None or sorted(trims) != list(range(CELLS)):
+        raise ValueError("the model bench printed no trim codes of the corner or no closest decision")
     result = {label: (np.array(sorted(points)), np.array([points[c] for c in sorted(points)]))
               for label, points in transfers.items()}
     return result, trims, closest
 
 
-def characterise(folder, header, netlist, temp):
+def characterise(folder, header, cells, temp):
     """Block simulations and parameter files at the corner, 0 C and 70 C; returns files and figures."""
     plan = point_plan(temp)
     core = CORE.read_text()
-    log = run_ngspice(folder / "model_sources.sp", source_deck(header, netlist, core, plan))
+    log = run_ngspice(folder / "model_sources.sp", source_deck(header, cells, core, plan))
     points = read_points(log, plan)
-    threshold = compare_threshold(folder, header, netlist, core)
+    threshold, cell_dc, windows = compare_runs(folder, header, cells, core)
+
+    lsb = reference_lsb(points, temp)
+    at = lambda code: points[(float(temp), 0, "cal", "probe_m0")] + sum(
+        points[(float(temp), 2 ** bit, "cal", "probe_m0")] - points[(float(temp), 0, "cal", "probe_m0")]
+        for bit in range(TRIM_BITS) if (code >> bit) & 1)
+    offsets = decision_offsets(windows, at, lsb)
 
     files = {}
-    for name, at, output_at in (("corner", temp, temp), ("cold", CAL_TEMP, temp), ("hot", READ_TEMP, READ_TEMP)):
+    for name, at_temp, output_at in (("corner", temp, temp), ("cold", CAL_TEMP, temp), ("hot", READ_TEMP, READ_TEMP)):
         path = folder / f"model_{name}.par"
-        path.write_text(parameters(points, at, output_at, threshold, 1e-6))
+        path.write_text(parameters(points, at_temp, output_at, threshold, offsets, 1e-6))
         files[name] = path.name
-    lsb = reference_lsb(points, temp)
     reference = 63 * lsb + points[(float(temp), 0, "cal", "probe_x")]
+    whole_cell = sum(points[(float(temp), 16, str(OUTPUT_LEVELS[0]), probe)] for probe in ("probe_m0", DUMP_PROBE))
+    draw = (cell_dc - whole_cell) / lsb
     return files, {"threshold_lsb": threshold, "superposition_lsb": superposition(points, temp) / lsb,
-                   "reference_lsb": reference / lsb}
+                   "reference_lsb": reference / lsb, "cell_draw_lsb": draw, "offsets": offsets}
 
 
 def bench_environment(bench):
@@ -382,10 +422,10 @@ def main():
     environment = bench_environment("model")
     if environment is None:
         return 2
-    folder, header, netlist, temp = environment
+    folder, header, cells, temp = environment
 
     try:
-        files, figures = characterise(folder, header, netlist, temp)
+        files, figures = characterise(folder, header, cells, temp)
         transfers, trims, closest = run_model(folder, files)
         inl = {label: linearity.worst(linearity.inl_dnl(*transfers[label])[0]) for label in LABELS}
         dnl = linearity.worst(linearity.msb_transitions(*transfers["trim"]))
@@ -398,10 +438,13 @@ def main():
     print(f"inl_drift_lsb = {inl['drift']:.4f}")
     print(f"dnl_trim_lsb = {dnl:.4f}")
     print(f"threshold_lsb = {figures['threshold_lsb']:.4f}")
+    print(f"cell_draw_lsb = {figures['cell_draw_lsb']:.5f}")
     print(f"reference_lsb = {figures['reference_lsb']:.4f}")
     print(f"superposition_lsb = {figures['superposition_lsb']:.4f}")
     print(f"closest_decision_lsb = {closest:.4f}")
     print("# trim codes " + " ".join(str(trims[k]) for k in range(CELLS)))
+    print("# decision offsets (LSB, index 2 x bit + bit above) " +
+          " ".join(f"{figures['offsets'][index]:+.4f}" for index in sorted(figures['offsets'])))
     return 0
 
 

@@ -26,7 +26,8 @@ module model_tb;
   real         vout = 0.0;
   real         iout;
 
-  string       corner_file, cold_file, hot_file;
+  string       corner_file, cold_file, hot_file, given_file;
+  logic [74:0] given_trim;
 
   tidal_cal logic_block (.*);
 
@@ -52,7 +53,7 @@ module model_tb;
     rst_n = 1'b1;
   endtask
 
-  task automatic calibrate();
+  task automatic calibrate(input string label);
     int cycles;
     reset(1'b1);
     cycles = 0;
@@ -64,7 +65,20 @@ module model_tb;
       $fatal(1, "model_tb: no cal_done within %0d cycles", CAL_LIMIT);
     $display("cal_cycles %0d", cycles);
     for (int k = 0; k < CELLS; k++)
-      $display("trim %0d %0d", k, trim[5*k +: 5]);
+      $display("%s_trim %0d %0d", label, k, trim[5*k +: 5]);
+  endtask
+
+  task automatic read_trims(input string path);
+    int fd, index, value;
+    fd = $fopen(path, "r");
+    if (fd == 0)
+      $fatal(1, "model_tb: cannot open %s", path);
+    for (index = 0; index < CELLS; index++) begin
+      if ($fscanf(fd, "%d\n", value) != 1 || value < 0 || value > 31)
+        $fatal(1, "model_tb: %s: no trim code for cell %0d", path, index);
+      given_trim[5*index +: 5] = value;
+    end
+    $fclose(fd);
   endtask
 
   // The bridge arm holds vout at iout times its resistance. Three passes
@@ -97,16 +111,26 @@ module model_tb;
 
     // trimmed and untrimmed at the corner
     use_parameters(corner_file);
-    calibrate();
+    calibrate("corner");
     $display("closest_decision_lsb %.4f", core.closest_decision_lsb);
     sweep("trim");
     reset(1'b0);
     repeat (2) @(posedge clk);
     sweep("raw");
 
+    // the transistors' own trims at the corner, where given
+    if ($value$plusargs("given=%s", given_file)) begin
+      read_trims(given_file);
+      force trim   = given_trim;
+      force trim_b = ~given_trim;
+      sweep("given");
+      release trim;
+      release trim_b;
+    end
+
     // trimmed at 0 C, read at 70 C
     use_parameters(cold_file);
-    calibrate();
+    calibrate("cold");
     use_parameters(hot_file);
     sweep("drift");
 

@@ -29,6 +29,7 @@ module tidal_model (
   localparam int  CELLS          = 15;
   localparam int  BITS           = 6;
   localparam int  TRIM_BITS      = 5;
+  localparam int  DECISIONS      = 2 * TRIM_BITS;
   localparam real REFERENCE_LSB  = 64.125;
 
   // Comparator timing. A strobe after less than one cycle of integration
@@ -56,6 +57,7 @@ module tidal_model (
   real extra_current;
   real vcal;
   real threshold_lsb;               // net threshold of memory and comparator
+  real decision_lsb [DECISIONS];    // integrated less DC cell current, by decision
   real iref_nominal;
   real vdd_nominal;
   bit  loaded = 1'b0;
@@ -86,6 +88,7 @@ module tidal_model (
       else if (name == "extra")         extra_current       = value;
       else if (name == "vcal")          vcal                = value;
       else if (name == "threshold_lsb") threshold_lsb       = value;
+      else if (name == "decision_lsb")  decision_lsb[index] = value;
       else if (name == "iref")          iref_nominal        = value;
       else if (name == "vdd")           vdd_nominal         = value;
       else
@@ -94,7 +97,7 @@ module tidal_model (
     end
     $fclose(fd);
 
-    if (count != 3 * CELLS + CELLS * TRIM_BITS + 3 * BITS + 5)
+    if (count != 3 * CELLS + CELLS * TRIM_BITS + 3 * BITS + 5 + DECISIONS)
       $fatal(1, "tidal_model: %s holds %0d values", path, count);
     loaded = 1'b1;
     -> reloaded;
@@ -209,8 +212,28 @@ module tidal_model (
     difference = present - stored;
   end
 
+  // The cell's current settles for microseconds after its trim changes, so
+  // the compare node integrates a little more or less than the DC current.
+  // The block simulation gives that difference for each bit under test and
+  // each state of the bit above it, which sets the trim step into the test.
+  function automatic int decision_index();
+    logic [TRIM_BITS-1:0] code;
+    int bit_under_test;
+    code = '0;
+    for (int k = 0; k < CELLS; k++)
+      if (sel_m[k] === 1'b1)
+        code = trim[TRIM_BITS*k +: TRIM_BITS];
+    bit_under_test = TRIM_BITS - 1;
+    for (int b = TRIM_BITS - 1; b >= 0; b--)
+      if (code[b])
+        bit_under_test = b;
+    if (bit_under_test == TRIM_BITS - 1)
+      return 2 * bit_under_test;
+    return 2 * bit_under_test + code[bit_under_test + 1];
+  endfunction
+
   always @(posedge strobe) begin : decide
-    real integration, mean, margin;
+    real integration, level, margin;
     logic decision;
 
     if (integrating())
@@ -221,9 +244,9 @@ module tidal_model (
     if (!loaded || !integrating() || integration < min_integration_ns)
       decision = 1'bx;
     else begin
-      mean     = charge / integration;
-      decision = mean > threshold_lsb * stored / REFERENCE_LSB;
-      margin   = $abs(mean * REFERENCE_LSB / stored - threshold_lsb);
+      level    = charge / integration * REFERENCE_LSB / stored + decision_lsb[decision_index()];
+      decision = level > threshold_lsb;
+      margin   = $abs(level - threshold_lsb);
       if (margin < closest_decision_lsb)
         closest_decision_lsb = margin;
     end

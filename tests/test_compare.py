@@ -12,14 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import compare  # noqa: E402
 
-CORE_LOADS = """
-.subckt tidal_core vdd vss cal ref
-Cw_iout iout vss 300f
-Cw_cal  cal  vss 30f
-Cw_ref  ref  vss 30f
-.ends
-"""
-
 # reference 641.25 nA, so one LSB is exactly 10 nA
 REFERENCE = 641.25e-9
 LOG = """
@@ -117,36 +109,57 @@ def test_missing_or_garbled_log_fails(broken):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-CASCODES = {**{f"l{k}": f"wc={k + 1} lc={9 - k}" for k in range(6)}, "x": "wc=1 lc=7.1"}
+CORE = (ROOT / "spice" / "tidal_core.spice").read_text()
 
 
-def test_wire_loads_come_from_the_core():
-    assert compare.wire_loads(CORE_LOADS) == {"iout": "300f", "cal": "30f", "ref": "30f"}
-    with pytest.raises(ValueError):
-        compare.wire_loads(CORE_LOADS.replace("Cw_ref  ref  vss 30f\n", ""))
+def instances(text):
+    return [line.split()[0].lower() for line in text.splitlines()
+            if line[:1] in ("X", "x") and not line.startswith("Xcore ")]
 
 
-def test_cascode_sizes_come_from_the_core():
-    core = "\n".join([f"Xsw_l{k} vdd vss vbc src_l{k} iout vss cal on_l_{k} sel_r tidal_switch_lsb wc={k + 1} lc={9 - k}"
-                      for k in range(6)] + ["Xsw_x  vdd vss vbc src_x  vss  vss cal vss    sel_r tidal_switch_lsb wc=1 lc=7.1",
-                                            "Xsw_m0 vdd vss vbc src_m0 iout vss cal on_m_0 sel_m_0 tidal_switch"])
-    sizes = compare.cascode_sizes(core)
-    assert sizes["l0"] == "wc=1 lc=9" and sizes["l5"] == "wc=6 lc=4" and sizes["x"] == "wc=1 lc=7.1"
-    text = compare.deck("header.spice", "cells.spice", {"cal": "30f", "ref": "30f"}, sizes)
-    assert re.search(r"(?m)^Xsw_l5 .* tidal_switch_lsb wc=6 lc=4$", text)
-    assert re.search(r"(?m)^Xsw_x .* tidal_switch_lsb wc=1 lc=7.1$", text)
-    with pytest.raises(ValueError):
-        compare.cascode_sizes(core.replace("Xsw_l3", "* Xsw_l3"))
+def test_compare_core_keeps_the_cores_instance_order_without_trims_1_to_14():
+    text, _ = compare.compare_core(CORE)
+    core_order = [name for name in instances(CORE) if name not in {f"xtrim{k}" for k in range(1, 15)}]
+    assert instances(text) == core_order
+    assert instances(text)[-1] == "xtrim0"
+
+
+def test_compare_core_refuses_a_trim_dac_ahead_of_the_switches():
+    lines = CORE.splitlines()
+    trim = next(line for line in lines if line.startswith("Xtrim3 "))
+    lines.remove(trim)
+    lines.insert(next(k for k, line in enumerate(lines) if line.startswith("Xsw_m0 ")), trim)
+    with pytest.raises(ValueError, match="trim DAC comes ahead"):
+        compare.compare_core("\n".join(lines))
+
+
+def test_compare_core_puts_cell_0_and_the_reference_on_ports_of_their_own():
+    text, ports = compare.compare_core(CORE)
+    switch = next(line.split() for line in text.splitlines() if line.startswith("Xsw_m0 "))
+    assert switch[5:8] == ["out_cell", "dump_cell", "cal_cell"]
+    for name in [f"Xsw_l{k}" for k in range(6)] + ["Xsw_x"]:
+        line = next(line.split() for line in text.splitlines() if line.startswith(name + " "))
+        assert line[7] == "cal_reference"
+    for name in [f"Xsw_m{k}" for k in range(1, 15)]:
+        line = next(line.split() for line in text.splitlines() if line.startswith(name + " "))
+        assert line[7] == "cal"
+    assert "trim_5" not in ports and "trim_4" in ports and "trim_b_0" in ports and ports[-1] == "src_m0"
 
 
 def test_deck_holds_a_real_cell_with_its_trim_and_no_source_on_cal():
-    text = compare.deck("header.spice", "cells.spice", {"cal": "30f", "ref": "30f"}, CASCODES)
-    assert len(re.findall(r"(?m)^Xsw_m\d+ vdd 0 vbc \S+ iout 0 cal(_cell)? ", text)) == 15
+    text = compare.deck("header.spice", "cells.spice", CORE)
+    assert re.search(r"(?m)^Xcore .* tidal_core_compare$", text)
     assert re.search(r"(?m)^Xtrim0 vdd vbp src_m0 ", text)
     sources = re.findall(r"(?m)^I\w+ (\S+) (\S+) ", text)
     assert ("0", "src_m0") in sources
     assert not any("cal" in node or "ref" in node for pair in sources for node in pair)
-    assert "Cw_cal cal 0 30f" in text and "Cw_ref ref 0 30f" in text
+    assert re.search(r"(?m)^Cw_cal\s+cal\s+vss\s+30f$", text) and re.search(r"(?m)^Cw_ref\s+ref\s+vss\s+30f$", text)
+
+
+def test_deck_without_search_runs_once():
+    text = compare.deck("header.spice", "cells.spice", CORE, search=False)
+    assert len(re.findall(r"(?m)^\s*tran ", text)) == 1
+    assert len(re.findall(r"(?m)^\s*tran ", compare.deck("header.spice", "cells.spice", CORE))) == 4
 
 
 def test_trim_bits_follow_the_search_path():
@@ -168,9 +181,32 @@ def test_expected_decisions_follow_the_codes():
 def test_controls_follow_the_logic_timing():
     assert compare.FIVE_DECISIONS.strobe_us == (7.0, 10.0, 13.0, 16.0, 19.0)
     assert compare.FIVE_DECISIONS.read_us == (7.5, 10.5, 13.5, 16.5, 19.5)
-    text = compare.deck("header.spice", "cells.spice", {"cal": "30f", "ref": "30f"}, CASCODES)
+    text = compare.deck("header.spice", "cells.spice", CORE)
     tokens = re.search(r"(?m)^Vpreset preset_in 0 PWL\((.*)\)$", text).group(1).split()
     points = list(zip(tokens[0::2], tokens[1::2]))
     high_from = [float(points[k][0].rstrip("u")) for k in range(len(points) - 1)
                  if points[k][1] == "0" and points[k + 1][1] == "{vdd}"]
     assert high_from == [4.5, 7.5, 10.5, 13.5, 16.5]
+
+
+def test_windows_come_from_the_zero_delta_run():
+    plan = compare.FIVE_DECISIONS
+    text = "window -0.1 1 2 3 4 5\nwindow 0 6.4e-07 6.5e-07 6.45e-07 6.42e-07 6.41e-07\n"
+    assert compare.read_windows(text, plan) == [6.4e-07, 6.5e-07, 6.45e-07, 6.42e-07, 6.41e-07]
+
+
+def test_windows_fail_when_garbled_or_missing():
+    plan = compare.FIVE_DECISIONS
+    with pytest.raises(ValueError):
+        compare.read_windows("window 0 6.4e-07 6.5e-07\n", plan)
+    with pytest.raises(ValueError):
+        compare.read_windows("window 0.1 1 2 3 4 5\n", plan)
+    with pytest.raises(ValueError):
+        compare.read_windows("window 0 1 2 nan 4 5\n", plan)
+
+
+def test_cell_dc_is_read_once_and_positive():
+    assert compare.read_cell_dc("cell_dc_a 6.41e-07\n") == pytest.approx(6.41e-07)
+    for text in ("", "cell_dc_a 1e-7\ncell_dc_a 1e-7\n", "cell_dc_a -1e-7\n", "cell_dc_a nan\n"):
+        with pytest.raises(ValueError):
+            compare.read_cell_dc(text)

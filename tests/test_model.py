@@ -13,7 +13,8 @@ import match  # noqa: E402
 import model  # noqa: E402
 
 CORE = (ROOT / "spice" / "tidal_core.spice").read_text()
-PROBES = [f"probe_m{k}" for k in range(15)] + [f"probe_l{b}" for b in range(6)] + ["probe_x", "vcmp"]
+OFFSETS = {index: 0.001 * index for index in range(10)}
+PROBES = [f"probe_m{k}" for k in range(15)] + [f"probe_l{b}" for b in range(6)] + ["probe_x", "dump_m0", "vcmp"]
 
 
 def point_log(plan, skip=None, extra=""):
@@ -34,17 +35,18 @@ def point_log(plan, skip=None, extra=""):
 # ----------------------------------------------------------------------------
 def test_probe_core_puts_every_switch_on_its_own_probe():
     text, ports, probes = model.probe_core(CORE)
-    assert probes == sorted(PROBES[:-1])
+    assert probes == sorted(PROBES[:-2])
     assert text.splitlines()[0].split()[1] == "tidal_core_probe"
     for probe in probes:
         switch = next(line for line in text.splitlines() if line.startswith(f"Xsw_{probe[6:]} "))
         assert switch.split()[5] == probe and switch.split()[7] == probe
 
 
-def test_probe_core_drops_memory_comparator_and_wire_loads():
+def test_probe_core_keeps_every_instance_in_the_cores_order():
     text, _, _ = model.probe_core(CORE)
-    assert "Xmemory" not in text and "Xcomparator" not in text and "Cw_" not in text
-    assert "Xarray" in text or "xarray" in text.lower()
+    names = lambda body: [line.split()[0] for line in body.splitlines() if line[:1] == "X"]
+    assert names(text) == names(CORE)
+    assert "Xmemory" in text and "Xcomparator" in text and "Xtrim14" in text
 
 
 def test_probe_core_keeps_the_ports_of_the_core():
@@ -100,7 +102,7 @@ def test_point_plan_takes_the_output_at_the_corner_and_at_70_c():
 def test_trim_bits_are_the_current_at_each_single_bit_less_the_main():
     plan = model.point_plan(27.0)
     points = model.read_points(point_log(plan), plan)
-    lines = model.parameters(points, 27.0, 27.0, 0.01, 1e-6).splitlines()
+    lines = model.parameters(points, 27.0, 27.0, 0.01, OFFSETS, 1e-6).splitlines()
     trims = {int(line.split()[1]): float(line.split()[2]) for line in lines if line.startswith("trim ")}
     assert len(trims) == 75
     for bit in range(5):

@@ -98,7 +98,34 @@ module tb_logic;
 
   string parameter_path;
 
-  // The model reads exactly 143 lines, so the file holds no header.
+  // Integrated less DC cell current by decision, unequal so that a swapped
+  // index moves a trim
+  function automatic real decision_offset(input int index);
+    case (index)
+      0:       return  0.012;
+      1:       return -0.021;
+      2:       return  0.008;
+      3:       return -0.015;
+      4:       return  0.027;
+      5:       return -0.006;
+      6:       return  0.018;
+      7:       return -0.024;
+      default: return  0.004;
+    endcase
+  endfunction
+
+  function automatic int decision_index(input int code);
+    int bit_under_test;
+    bit_under_test = TRIM_BITS - 1;
+    for (int b = TRIM_BITS - 1; b >= 0; b--)
+      if ((code >> b) & 1)
+        bit_under_test = b;
+    if (bit_under_test == TRIM_BITS - 1)
+      return 2 * bit_under_test;
+    return 2 * bit_under_test + ((code >> (bit_under_test + 1)) & 1);
+  endfunction
+
+  // The model reads exactly 153 lines, so the file holds no header.
   task automatic use_set(input int set);
     int fd;
 
@@ -135,6 +162,8 @@ module tb_logic;
     $fdisplay(fd, "extra 0 %.15e", extra_current);
     $fdisplay(fd, "vcal 0 %.6f", VCAL);
     $fdisplay(fd, "threshold_lsb 0 %.6f", threshold_lsb);
+    for (int index = 0; index < 2 * TRIM_BITS; index++)
+      $fdisplay(fd, "decision_lsb %0d %.6f", index, decision_offset(index));
     $fdisplay(fd, "iref 0 %.6e", IREF);
     $fdisplay(fd, "vdd 0 %.6f", VDD);
     $fclose(fd);
@@ -165,21 +194,25 @@ module tb_logic;
     return total;
   endfunction
 
-  function automatic real limit();
-    return reference() * (1.0 + threshold_lsb / REFERENCE_LSB);
+  function automatic real limit(input int code = 0);
+    return reference() * (1.0 + (threshold_lsb - (code == 0 ? 0.0 : decision_offset(decision_index(code))))
+                                 / REFERENCE_LSB);
   endfunction
 
-  // Largest code whose cell does not exceed the limit. A cell that exceeds it
-  // at code 0 needs less than the range, and one that stays under it at code
-  // 31 needs more.
+  // The search keeps each trial bit whose cell does not exceed the limit at
+  // that decision. A cell that exceeds it at code 0 needs less than the
+  // range, and one that stays under it at code 31 needs more.
   task automatic predict();
+    int trial;
     needed_below = 0;
     needed_above = 0;
     for (int k = 0; k < CELLS; k++) begin
       expected_trim[k] = 0;
-      for (int c = 0; c < 32; c++)
-        if (cell_at(k, c) <= limit())
-          expected_trim[k] = c;
+      for (int b = TRIM_BITS - 1; b >= 0; b--) begin
+        trial = expected_trim[k] | (1 << b);
+        if (cell_at(k, trial) <= limit(trial))
+          expected_trim[k] = trial;
+      end
       if (cell_at(k, 0) > limit())
         needed_below++;
       if (cell_at(k, 31) < limit())
@@ -314,7 +347,7 @@ module tb_logic;
       if (!passes(trial == expected_trial))
         report($sformatf("cell %0d bit %0d: trial %0d, expected %0d", cell_index, 4 - bit_index, trial, expected_trial));
 
-      expected_q = cell_at(cell_index, trial) > limit();
+      expected_q = cell_at(cell_index, trial) > limit(trial);
       @(negedge clk);
       if (!passes(q === expected_q))
         report($sformatf("cell %0d bit %0d: q %b when read, expected %b", cell_index, 4 - bit_index, q, expected_q));
