@@ -63,7 +63,7 @@ MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN   := $(sort $(patsubst layout/%.tcl,%,$(filter-out layout/extract_%.tcl,$(wildcard layout/tidal_*.tcl))))
 GDS     := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-layout: $(GDS) $(BUILD)/layout/tidal_array_merged.spice
+layout: $(GDS) $(BUILD)/layout/tidal_array_merged.spice $(BUILD)/layout/tidal_memory_extracted.spice
 
 # Magic exits 0 after a Tcl error in batch mode, so the log decides.
 $(BUILD)/layout/%.gds: layout/%.tcl
@@ -71,13 +71,21 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 < /dev/null
 	@grep -q "^$* written" $(BUILD)/layout/$*.log && test -s $@ || { cat $(BUILD)/layout/$*.log; rm -f $@; echo "magic failed on $<"; exit 1; }
 
-# The models configuration simulates this extraction, with the parallel units
-# of each source merged into one device, to keep a whole-circuit run within its
-# CPU budget.
-$(BUILD)/layout/tidal_array_merged.spice: layout/extract_merged.tcl $(BUILD)/layout/tidal_array.gds
+# The models configuration simulates these extractions. The array's parallel
+# units are merged into one device each, to keep a whole-circuit run within
+# its CPU budget. The memory's junctions are distributed, because its shorted
+# dummies would otherwise carry a whole net's diffusion.
+EXTRACT = CELL=$(1) OUTPUT=$(2) $(3) LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) \
+	layout/extract.tcl > $(BUILD)/layout/$(2).log 2>&1 < /dev/null; \
+	grep -q "^$(2) written" $(BUILD)/layout/$(2).log && test -s $@ || { cat $(BUILD)/layout/$(2).log; rm -f $@; echo "magic failed on $(1)"; exit 1; }
+
+$(BUILD)/layout/tidal_array_merged.spice: layout/extract.tcl $(BUILD)/layout/tidal_array.gds
 	rm -f $@
-	LAYOUT_DIR=$(BUILD)/layout magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/merged.log 2>&1 < /dev/null
-	@grep -q "^tidal_array_merged written" $(BUILD)/layout/merged.log && test -s $@ || { cat $(BUILD)/layout/merged.log; rm -f $@; echo "magic failed on $<"; exit 1; }
+	$(call EXTRACT,tidal_array,tidal_array_merged,MERGE=1)
+
+$(BUILD)/layout/tidal_memory_extracted.spice: layout/extract.tcl $(BUILD)/layout/tidal_memory.gds
+	rm -f $@
+	$(call EXTRACT,tidal_memory,tidal_memory_extracted,DISTRIBUTE=1)
 
 # The pictures in doc/ are committed, so they are redrawn only on request. The
 # Python must have the klayout module.

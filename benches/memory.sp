@@ -40,6 +40,7 @@ Cq q 0 5f
 
 * test current into the compare node, which no port reaches
 Itest 0 xcore.cal dc 0 ac 1
+Itest_gate 0 xcore.xmemory.gate dc 0 ac 0
 
 * ----------------------------------------------------------------------
 * second core in the hold state: cell 0 on cal, reference dumped
@@ -71,7 +72,7 @@ Vref_h    xhold.ref 0 dc 0.9 ac 0
 
 .control
 set num_threads=1
-save v(xcore.xmemory.gate) v(xhold.vcmp) i(Vcal_h) i(Vref_h)
+save v(xcore.xmemory.gate) v(xcore.cal) v(xhold.vcmp) v(xhold.cal) v(xhold.ref) i(Vcal_h) i(Vref_h)
 
 * ----------------------------------------------------------------------
 * operating points: gate and vcmp, then the switches at zero drain bias
@@ -85,14 +86,30 @@ alter Vgate_h dc = $level_gate
 alter Vcal_h dc = $level_cmp
 alter Vref_h dc = $level_cmp
 op
-let ron_sample_kohm = 1e-3 / @m.xcore.xmemory.xsp.msky130_fd_pr__pfet_01v8_lvt[gds]
-let ron_preset_cal_kohm = 1e-3 / @m.xhold.xmemory.xpc.msky130_fd_pr__pfet_01v8_lvt[gds]
-let ron_preset_ref_kohm = 1e-3 / @m.xhold.xmemory.xpr.msky130_fd_pr__pfet_01v8_lvt[gds]
 let vcmp_v = v(xhold.vcmp)
-echo "ron_sample_kohm = $&ron_sample_kohm"
-echo "ron_preset_cal_kohm = $&ron_preset_cal_kohm"
-echo "ron_preset_ref_kohm = $&ron_preset_ref_kohm"
 echo "vcmp_v = $&vcmp_v"
+
+* Each switch's resistance is the AC drop across it over the current that
+* only it carries at 1 Hz, so it holds on an extracted memory whose devices
+* are renumbered. The sample switch is the gate's only DC path, and the
+* presets carry all that the held compare nodes deliver to vcmp.
+alter @Itest[acmag] = 0
+alter @Itest_gate[acmag] = 1
+ac lin 1 1 1
+let ron_sample_kohm = real(v(xcore.xmemory.gate) - v(xcore.cal)) * 1e-3
+echo "ron_sample_kohm = $&ron_sample_kohm"
+alter @Itest_gate[acmag] = 0
+alter @Vcal_h[acmag] = 1
+ac lin 1 1 1
+let ron_preset_cal_kohm = real((v(xhold.cal) - v(xhold.vcmp)) / (0 - i(Vcal_h))) * 1e-3
+echo "ron_preset_cal_kohm = $&ron_preset_cal_kohm"
+alter @Vcal_h[acmag] = 0
+alter @Vref_h[acmag] = 1
+ac lin 1 1 1
+let ron_preset_ref_kohm = real((v(xhold.ref) - v(xhold.vcmp)) / (0 - i(Vref_h))) * 1e-3
+echo "ron_preset_ref_kohm = $&ron_preset_ref_kohm"
+alter @Vref_h[acmag] = 0
+alter @Itest[acmag] = 1
 
 * ----------------------------------------------------------------------
 * loop gain from the closed-loop response, and the compare node

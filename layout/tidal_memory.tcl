@@ -324,6 +324,12 @@ foreach {y half pad_in} [list $cascode_y 1.0 0.53 $sample_y 1.0 0.205 $preset_y 
     rect m1 [lindex $ref_line 1] [expr {$y - $half}] [expr {$ref_x - $pad_in}] [expr {$y + $half}]
 }
 
+# Trim plate on the replica line. The switch cells' extracted cal drains and
+# wiring carry about 1.5 to 2.3 fF more than the copies and their bridges, so
+# the replica line gets a metal1 plate of that size above the ref devices.
+set trim_length 18.0
+rect m1 [lindex $ref_line 1] 22.0 [expr {[lindex $ref_line 1] + 2.0}] [expr {22.0 + $trim_length}]
+
 # Both device ladders take vdd from the copies' rings through li under the
 # lines, mirrored.
 set tie_y [expr {$dummy_y + 0.73}]
