@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import compare    # noqa: E402
 import linearity  # noqa: E402
 import model      # noqa: E402
+import netlist    # noqa: E402
 
 WHOLE    = ROOT / "benches" / "whole.sp"
 BOUNDARY = tuple(64 * k for k in range(16))
@@ -25,13 +26,9 @@ GIVEN    = "given_trims.txt"
 # ------------------------------------------------------------------------------
 # Whole circuit
 # ------------------------------------------------------------------------------
-def whole_deck(header, netlist):
+def whole_deck(header, cells):
     """The whole-circuit bench with the run's models and cells ahead of its body."""
-    lines = WHOLE.read_text().splitlines()
-    if not lines or not lines[0].strip() or lines[0].startswith((".", "*")):
-        raise ValueError(f"{WHOLE.name} has no title line")
-    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
-    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
+    return netlist.bench_deck(WHOLE, header, cells, ROOT)
 
 
 def read_whole(log):

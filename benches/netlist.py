@@ -36,3 +36,12 @@ def instance(line):
     if not fields or fields[0].startswith("*"):
         return None
     return fields[0].lower()
+
+
+def bench_deck(path, header, cells, root):
+    """A plain bench deck with the run's models and cells ahead of its body."""
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].strip() or lines[0].startswith((".", "*")):
+        raise ValueError(f"{path.name} has no title line")
+    body = "\n".join(lines[1:]).replace("$ROOT", str(root))
+    return f"{lines[0]}\n.include {header}\n.include {cells}\n{body}\n"

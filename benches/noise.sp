@@ -8,7 +8,14 @@ TIDAL noise: estimate of the noise frozen at sampling and integration
 * gate noise of the diode-connected sampling loop, which the opening
 * switch freezes on the hold capacitor. The integrated part is the noise
 * current into the compare node during hold, seen through the equivalent
-* noise bandwidth of a 2 us integration, 1/(2T) = 250 kHz.
+* noise bandwidth of a 2 us integration, 1/(2T) = 250 kHz. Both bands start
+* at 1 Hz, because a trim is held for hours and keeps the slow noise of the
+* cell and of the LSB array that it was decided on.
+*
+* Only the memory transistor's own noise below 1 kHz is left out. It enters
+* the sampled gate and the held current at most 16 us apart, where it is the
+* same to within 1 % in power, so it cancels. benches/noise.py names that
+* device for an extracted memory, whose devices are renumbered.
 
 .include $ROOT/spice/tidal_core.spice
 
@@ -84,6 +91,8 @@ let gm = 0
 let gm_us = 0
 let sampled_lsb = 0
 let integrated_lsb = 0
+let low_part = 0
+let own_part = 0
 
 * ----------------------------------------------------------------------
 * sampling: memory transconductance and frozen gate noise
@@ -99,10 +108,12 @@ alter Itest dc = 0
 let gm_us = gm * 1e6
 echo "memory_gm_us = $&gm_us"
 
-* Noise slower than 10 kHz, a fifth of the 50 kHz rate at which the
-* reference is resampled for each cell, is left out of both parts.
-noise v(xcore.xmemory.gate) Itest dec 20 10k 1g
-let sampled_lsb = 3 * gm * onoise_total / lsb
+noise v(xcore.xmemory.gate) Itest dec 20 1 1k 1
+let low_part = (gm * onoise_total)^2
+let own_part = (gm * onoise_total.m.xcore.xmemory.xmm.msky130_fd_pr__nfet_01v8)^2
+setplot const
+noise v(xcore.xmemory.gate) Itest dec 20 1k 1g
+let sampled_lsb = 3 * sqrt(low_part - own_part + (gm * onoise_total)^2) / lsb
 setplot const
 
 * ----------------------------------------------------------------------
@@ -116,8 +127,12 @@ alter Vsample dc = 0
 alter Vsel_r dc = 0
 alter Vsel_m0 dc = $&supply
 op
-noise v(filtered) Itest dec 20 10k 1g
-let integrated_lsb = 3 * onoise_total * 1e-9 / lsb
+noise v(filtered) Itest dec 20 1 1k 1
+let low_part = (onoise_total * 1e-9)^2
+let own_part = (onoise_total.m.xcore.xmemory.xmm.msky130_fd_pr__nfet_01v8 * 1e-9)^2
+setplot const
+noise v(filtered) Itest dec 20 1k 1g
+let integrated_lsb = 3 * sqrt(low_part - own_part + (onoise_total * 1e-9)^2) / lsb
 setplot const
 
 let total_lsb = sqrt(sampled_lsb^2 + integrated_lsb^2)
