@@ -122,7 +122,7 @@ out("let half = v(vdd)[length(v(vdd)) - 1] / 2")
 for cell in range(CELLS):
     for bit in range(5):
         out(f"meas tran trim_bit{bit} find v(xdut.trim_{5 * cell + bit}) at={TRIM_START - 1:.4f}u")
-    weights = " + ".join(f"(trim_bit{bit} > half) * {2 ** bit}" for bit in range(5))
+    weights = " + ".join(f"(trim_bit{bit} gt half) * {2 ** bit}" for bit in range(5))
     out(f"let trim_code = {weights}")
     out(f'echo "cal_trim {cell} $&trim_code"')
 out("")

@@ -291,3 +291,73 @@ carries on the numbering. It is listed in the following table with the change ma
        planted fault trim_offset_dumped fails at 0.0135 LSB. Match bench, row
        model_match.
 
+
+6 First release
+===============
+
+The review of the first release found the cases below, which carry on the
+numbering. Each is listed with the change made and the test or run that covers it.
+DR24 to DR26 concern the tracking pass, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - DR20
+     - On the whole bench's mismatch samples the model's own calibration landed
+       one trim code below the transistors at one or two cells, because its one
+       threshold was bisected at the first decision and compared with DC cell
+       currents, while the later decisions integrate less than the DC current.
+     - high
+     - The model takes, for each decision, the integrated less the DC cell
+       current from two zero-delta runs of the compare deck along the two search
+       paths (the bit above kept or cleared), indexed by the bit under test and
+       the bit above it. The match bench gives the model the whole circuit's own
+       trims, counts the cells whose own trims agree, and prints the signed mean
+       decision error. The whole bench prints every cell's trim at cal_done.
+     - Match bench at tt nominal and at five samples, project row
+       model_given_trims (at most 0.05 LSB); the cell counts and decision errors
+       are recorded in the datasheet.
+   * - DR21
+     - The compare deck left out trim DACs 1 to 14, so every later device drew
+       another mismatch than in the core.
+     - medium
+     - The trim DACs come last in tidal_core, and the compare deck is written from
+       the core's own lines in order, with cell 0's trim DAC alone.
+     - Model bench, project row cell_draw (cell 0 within 0.002 LSB between the
+       decks, every corner, five samples); tests of the deck's instance order.
+   * - DR22
+     - The noise bands started at 10 kHz, leaving out the slow noise that a held
+       trim keeps.
+     - medium
+     - Both bands start at 1 Hz. Only the memory transistor's own noise below
+       1 kHz is left out, because it enters the sample and the decision at most
+       16 us apart and cancels.
+     - Row noise_estimate at every corner; doc/failures.rst entry 38.
+   * - DR23
+     - The merged extraction turned coupling capacitance off.
+     - low
+     - layout/extract.tcl keeps coupling. The merged netlist holds the full
+       extraction's capacitance on every node checked.
+     - Rows settle, trim_spare and the whole bench, on the extraction.
+   * - DR27
+     - A threshold bisected at every decision of every cell and sample would
+       cost about 2,000 CPU minutes a CI run.
+     - high
+     - One bisected threshold a sample, at the first decision, and two
+       zero-delta runs for the decision corrections.
+     - CPU time of the model and match benches in the README.
+   * - DR28
+     - With only the memory drawn, the replica's strap would be extracted while
+       the compare node's drains stayed schematic.
+     - low
+     - The switch cell is drawn with the memory. The replica's copies are the
+       kit generator's device, as the switch cell's cal steering device is, the
+       cal line carries the strap's twin inside the memory, and a trim plate on
+       the replica line takes up what the drawn switch cells add.
+     - Row replica_ratio on the extracted switch and memory at every corner.

@@ -366,3 +366,102 @@ ngspice run of the schematic at typical, unless the entry names another corner.
       to the last printed digit at typical. Run four at a time, one whole run took
       258 s against 372 s, a compare run 37.5 s against 46.3 s and a model run
       26.8 s against 38.1 s.
+
+
+35 Coupling capacitance lost in the merged extraction
+=====================================================
+
+:Symptom: The merged array netlist gave src_m[0] 59.7 fF and vbp 1.49 pF, against
+          87.9 fF and 1.81 pF in the full extraction.
+:Cause: ``extract no all`` also turns coupling off. Turning it back on with
+        ``extract do coupling`` after ``extract no all`` gave coupling capacitors
+        about 500 times too large (vbp 633 pF).
+:Fix: layout/extract.tcl keeps every extraction option but resistance. The merged
+      netlist now holds the full extraction's capacitance on every node checked
+      (src_m[0] 87.9 fF, src_m[7] 85.7 fF, src_l[0] 29.6 fF, vbp 1810 fF).
+
+36 Mismatch draws of the compare deck
+=====================================
+
+:Symptom: Cell 0 differed by up to 0.044 LSB between the model's deck of the core
+          and the compare deck of the same mismatch sample.
+:Cause: The compare deck left out trim DACs 1 to 14, which stood ahead of the
+        switches, memory and comparator in the core, so every later device took
+        another draw.
+:Fix: The trim DACs come last in tidal_core, and the compare deck is written from
+      the core's own lines in their order, without trim DACs 1 to 14. The model
+      bench prints the difference (row cell_draw).
+
+37 Cell 0's current in the two decks
+====================================
+
+:Symptom: After the reordering, cell 0 still read 0.0004 LSB lower in the compare
+          deck at typical without mismatch, and up to 0.0015 LSB lower under
+          mismatch.
+:Cause: The compare deck read the dump drain alone, while the off cal drain leaked
+        into the compare node, and its operating point was solved to a tighter
+        tolerance (reltol 1e-4) than the model's (1e-3).
+:Fix: Both decks sum every drain of cell 0 (out, cal and dump) and solve at
+      reltol 1e-4.
+
+38 Slow noise in the noise estimate
+===================================
+
+:Symptom: With both .noise bands from 1 Hz instead of 10 kHz, the estimate read
+          0.120 LSB at tt against the 0.12 LSB line.
+:Cause: The trims are held for hours, so the slow noise of the cell and of the
+        LSB array is frozen into them, and the bench had left it out. It also
+        counted the memory transistor's own slow noise twice (in the sampled
+        gate and in the held current), where it cancels.
+:Fix: Attempt 1. Both bands run from 1 Hz, and only the memory transistor's own
+      noise below 1 kHz is taken out, because it enters the sample and the
+      decision at most 16 us apart. The estimate reads 0.1161, 0.1121 and
+      0.1199 LSB at tt, ss_cold and ff_hot (schematic memory and switch from
+      ``signoff sim``, extracted array). The line is met at every corner with
+      0.0001 LSB to spare at ff_hot. A larger hold capacitor is the next step
+      should the margin be lost.
+
+39 Junctions of the memory's shorted dummies
+============================================
+
+:Symptom: With the drawn memory, the replica ratio read 1.08 to 1.10 against
+          0.97 to 1.03.
+:Cause: Magic's ext2spice gives a device whose source and drain share a net that
+        net's whole diffusion area on one terminal. The dummy on ref took
+        3.84 um2 and 41.6 um of junction on top of the 22 copies that own it.
+:Fix: The core simulates the memory from its own extraction with junctions
+      distributed among the devices of a net (``ext2spice -d``).
+
+40 Replica ratio with the switch cells drawn
+============================================
+
+:Symptom: With the switch and memory both drawn, the ratio read 0.981, 0.982 and
+          0.968 at tt, ss_cold and ff_hot.
+:Cause: Each MSB switch's drawn cal drain and its wiring carry about 0.33 fF that
+        the replica's copies and their bridges do not.
+:Fix: A metal1 trim plate of 2 um by 18 um on the replica line. The ratio reads
+      1.000, 1.001 and 0.988.
+
+41 Device probes on an extracted memory
+=======================================
+
+:Symptom: The memory bench read the switch resistances from the devices' gds,
+          which an extracted memory no longer names.
+:Cause: signoff renumbers the devices of an extracted block.
+:Fix: Each resistance is the 1 Hz AC drop across the switch over the current that
+      only it carries. The figures read 1 to 3 % higher than before, because they
+      now include the devices' series resistance.
+
+42 Drawing the compare path
+===========================
+
+:Symptom: The first drafts of the switch, memory and comparator failed DRC and
+          the comparator's extracted offset.
+:Cause: The kit generator's unused gate contacts are below the metal1 minimum
+        area (0.067 against 0.083 um2), the MIM generator stops at 30 um, tap
+        contacts sat 0.115 um from a strip end against 0.12 um, poly contacts
+        need 0.235 um to p+ diffusion, and in the comparator the clock track ran
+        beside one latch node only, which gave 6.4 mV of extracted offset.
+:Fix: Each unused gate contact gets a metal1 pad, the 44 um MIM is drawn by hand,
+      the contacts and tracks were moved, and the comparator's clock track runs
+      between the two latch nodes.
