@@ -154,3 +154,81 @@ def test_read_whole_fails_on_a_voided_run():
 def test_read_whole_fails_on_a_repeated_code():
     with pytest.raises(ValueError, match="repeated"):
         match.read_whole(whole_log(extra="transfer trim 64 6.4e-07\n"))
+
+
+# ----------------------------------------------------------------------------
+# Decision corrections and the whole run's trims
+# ----------------------------------------------------------------------------
+def test_decision_index_is_the_bit_under_test_and_the_bit_above():
+    assert model.decision_index(16) == 8
+    assert model.decision_index(24) == 2 * 3 + 1
+    assert model.decision_index(8) == 2 * 3
+    assert model.decision_index(17) == 0
+    assert model.decision_index(15) == 1
+    with pytest.raises(ValueError):
+        model.decision_index(0)
+
+
+def test_decision_offsets_take_each_path_and_the_mean_of_the_first():
+    lsb = 1e-8
+    cell = lambda code: 6.4e-7 + code * 1e-9
+    kept, cleared = model.PATHS
+    windows = {kept: [cell(code) + 0.01 * lsb * (k + 1) for k, code in enumerate(kept.codes)],
+               cleared: [cell(code) - 0.02 * lsb * (k + 1) for k, code in enumerate(cleared.codes)]}
+    offsets = model.decision_offsets(windows, cell, lsb)
+    assert offsets[8] == pytest.approx((0.01 - 0.02) / 2)
+    assert offsets[model.decision_index(24)] == pytest.approx(0.02)
+    assert offsets[model.decision_index(8)] == pytest.approx(-0.04)
+    assert offsets[model.decision_index(17)] == pytest.approx(0.05)
+    assert offsets[model.decision_index(15)] == pytest.approx(-0.10)
+    assert offsets[9] == offsets[8]
+
+
+def test_decision_offsets_fail_without_both_paths():
+    kept, _ = model.PATHS
+    with pytest.raises(ValueError, match="no decision seen"):
+        model.decision_offsets({kept: [6.4e-7] * 5}, lambda code: 6.4e-7, 1e-8)
+
+
+def test_read_trims_reads_every_cell():
+    log = "".join(f"cal_trim {k} {(3 * k) % 32}\n" for k in range(15))
+    assert match.read_trims(log) == {k: (3 * k) % 32 for k in range(15)}
+
+
+@pytest.mark.parametrize("bad", ["cal_trim 3 \n", "cal_trim 3 40\n", "cal_trim 3 2.5\n", "cal_trim 0 4\n"])
+def test_read_trims_fails_on_a_garbled_missing_or_repeated_cell(bad):
+    log = "".join(f"cal_trim {k} 16\n" for k in range(15) if k != 3) + bad
+    with pytest.raises(ValueError):
+        match.read_trims(log)
+
+
+def decision_parameters(main, threshold=0.0):
+    values = {("bit", b): 10e-9 * 2 ** b for b in range(6)}
+    values[("extra", 0)] = 11.25e-9
+    values[("threshold_lsb", 0)] = threshold
+    values[("main", 0)] = main
+    for bit in range(5):
+        values[("trim", bit)] = 2.5e-9 * 2 ** bit
+    for index in range(10):
+        values[("decision_lsb", index)] = 0.0
+    return values
+
+
+def test_decision_error_is_zero_where_the_model_agrees():
+    stored = 641.25e-9
+    parameters = decision_parameters(stored - 4.1 * 10e-9)
+    # needs 4.1 LSB: code 16 (4.0 LSB) kept, 17 (4.25 LSB) cleared
+    assert decision_errors(parameters, 16) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_decision_error_signs_a_model_that_reads_the_cell_high_or_low():
+    stored = 641.25e-9
+    parameters = decision_parameters(stored - 4.1 * 10e-9)
+    # the transistors kept 17: the model's level there is +0.15 LSB
+    assert decision_errors(parameters, 17) == pytest.approx(0.15, rel=1e-3)
+    # the transistors cleared 16: the model's level there is -0.1 LSB
+    assert decision_errors(parameters, 15) == pytest.approx(-0.1, rel=1e-3)
+
+
+def decision_errors(parameters, code):
+    return match.decision_errors(parameters, {0: code})[0]
