@@ -465,3 +465,21 @@ ngspice run of the schematic at typical, unless the entry names another corner.
 :Fix: Each unused gate contact gets a metal1 pad, the 44 um MIM is drawn by hand,
       the contacts and tracks were moved, and the comparator's clock track runs
       between the two latch nodes.
+
+43 Comparator offset as drawn
+=============================
+
+:Symptom: The drawn comparator's offset read 8.4, 8.5 and 9.3 mV at 3 sigma over
+          30 samples at tt, ss_cold and ff_hot on the extraction, against the
+          5 mV budget (row comparator_offset). The schematic alone read 6.8 mV at
+          tt.
+:Cause: The input pair (W 5, L 2, sigma of Vgs difference 1.6 to 2.0 mV) gives
+        about 5 mV at 3 sigma by itself, and the latch NMOS pair (W 1, L 0.15,
+        sigma 30.8 mV) reaches the input at a factor of about 0.08 and adds as
+        much again. A resizing run on schematic copies at tt, 100 samples, gave
+        5.5 mV with the latch NMOS at W 2, L 0.3 and 3.7 mV with the input pair
+        also at W 10, L 2.
+:Fix: Open (attempt 1 of 3 recorded here). The resize of the input pair and
+      the latch devices was started but not finished, so the row stands in
+      signoff/pending. In LSB the offset is small: 9 mV on the compare node is
+      about 0.03 LSB, common to every cell.
