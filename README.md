@@ -65,7 +65,7 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 
 | Patch (tests/faults/)          | Slip                                                              | Caught by                      |
 |--------------------------------|-------------------------------------------------------------------|--------------------------------|
-| hold_capacitor_size.patch      | the memory's hold capacitor entered at a hundredth of its area    | noise_estimate                 |
+| hold_capacitor_size.patch      | the memory's hold capacitor drawn and entered at a hundredth of its area | noise_estimate          |
 | trim_offset_dumped.patch       | the drain of the trim DAC's offset stack labelled dump, not src   | decision_margin, in the model  |
 | preset_after_last_bit.patch    | the presets also close after the last decision of each cell       | logic_bench                    |
 | array_drain_column.patch       | one unit of bit 2 drawn onto the drain column of bit 1            | LVS of tidal_array             |
@@ -76,20 +76,35 @@ The last CI run of this design took 16.5 min of wall time on eight cores and 125
 
 The simulated whole circuit contains 899 MOSFET instances (15 trim DACs of 33, 22 switch cells of 14, the merged array of 34, bias 19, memory 20 and comparator 23) and 5 MIM capacitors, as counted in the netlist of a whole-circuit run. The drawn array holds 1,155 unit devices, 975 of them active and 180 dummies.
 
-## 7 Repository layout
+## 7 Drawn blocks
+
+Four leaf blocks are drawn, each by one Magic Tcl script in layout/ that `make layout` runs, and each has a sign-off configuration of kind analog with one row on the block alone. The benches of signoff/tidal.toml simulate every drawn block from its extraction (capacitance only, coupling included), while the bias and the trim DACs are schematics and the nets between blocks keep their estimated wire loads. The drawn blocks are listed in the following table, with the results of `signoff run` on each block's configuration in the CI run of section 6.
+
+| Block            | Size (um)     | Devices                          | DRC and LVS | Row on the block alone                         | Picture                |
+|------------------|---------------|----------------------------------|-------------|------------------------------------------------|------------------------|
+| tidal_array      | 96.5 x 348.7  | 1,155 unit PMOS, 180 of them dummies | clean, match | main_spread, at most 2.6 LSB              | doc/tidal_array.png    |
+| tidal_switch     | 17.4 x 4.6    | 14 MOSFETs                       | clean, match | switch_rout, at least 3 GOhm at 0.7 V         | doc/tidal_switch.png   |
+| tidal_memory     | 70.8 x 51.2   | 40 MOSFETs and a 44 x 44 um MIM  | clean, match | sample_switch_ron_block, 4 to 16 kOhm         | doc/tidal_memory.png   |
+| tidal_comparator | 13.2 x 19.4   | 32 MOSFETs, 4 of them dummies    | clean, match | comparator_offset, 3 sigma at most 5 mV (open) | doc/tidal_comparator.png |
+
+The array is simulated with the parallel units of each source merged into one device (mult equal to their count), and the memory from an extraction whose junctions are distributed among the devices of a net, because Magic otherwise gives a shorted dummy the whole diffusion of its net (doc/failures.rst, entry 39). Both netlists are written by layout/extract.tcl. The replica node's copies of the compare node's loads are the kit generator's device, as the switch cell's cal steering device is, and a metal1 trim plate on the replica line takes up what the drawn switch cells add. The comparator meets DRC and LVS but not its offset row, which stands in signoff/pending (doc/failures.rst, entry 43).
+
+The pictures are redrawn with `make picture`, which needs a Python with the klayout module (KLAYOUT_PYTHON).
+
+## 8 Repository layout
 
 The repository is organised as shown in the following table.
 
 | Folder    | Contents                                                         |
 |-----------|------------------------------------------------------------------|
 | cells/    | xschem schematics and symbols of the analog leaf blocks          |
-| layout/   | Magic script of the drawn unit array and its merged extraction   |
+| layout/   | Magic scripts of the drawn blocks, their extraction and picture script |
 | spice/    | hand-written SPICE of the core and the top level                 |
 | rtl/      | SystemVerilog calibration logic, its d_cosim wrapper and the real-number model of the core |
-| benches/  | ngspice benches, the whole-deck generator, the model and match benches, crossing corners |
+| benches/  | ngspice benches, the whole-deck generator, the model, match, compare and noise benches, crossing corners |
 | scripts/  | Python post-processing (linearity, whole-bench figures) and plot scripts |
 | tests/    | pytest tests, RTL testbenches, test cases and planted faults     |
-| signoff/  | sign-off configuration, locked limits and pending list           |
+| signoff/  | sign-off configurations, locked limits and pending list          |
 | flow/     | OpenROAD flow configuration, constraints and script of the calibration logic |
 | doc/      | datasheet, design review, design failures, crossings and plots   |
 | .ci/      | CI script                                                        |
