@@ -16,7 +16,9 @@ Rn      src_n  inn    100k
 Cp      inp    0      60f
 Cn      inn    0      60f
 
-* One decision a run. The strobe rises from 2 to 3 ns and q is read at 8 ns.
+* One decision a run. The strobe rises from 2 to 3 ns and q is read at 25 ns.
+* Kickback pulls both inputs about 0.2 V down, so a decision near the
+* threshold at ss_cold can take 10 ns.
 Vstrobe drive  0      pwl(0 0 2n 0 3n {vdd})
 Rstrobe drive  strobe 1k
 
@@ -68,7 +70,7 @@ while state < 2
     let level_n = 0.9 - diff / 2
     alter vp dc = level_p
     alter vn dc = level_n
-    tran 20p 8n
+    tran 20p 25n
     let q_end = v(q)[length(v(q)) - 1] / v(vdd)[0]
     destroy all
     if q_end gt 0.5

@@ -11,9 +11,9 @@ C {devices/ipin.sym} -100 80 0 0 {name=p3 lab=inp}
 C {devices/ipin.sym} -100 120 0 0 {name=p4 lab=inn}
 C {devices/ipin.sym} -100 160 0 0 {name=p5 lab=strobe}
 C {devices/opin.sym} -100 200 0 0 {name=p6 lab=q}
-T {input pair, W L of 10 um2 for a 3-sigma offset under
-5 mV} 160 0 0 0 0.3 0.3 {layer=11}
-C {sky130_fd_pr/nfet_01v8.sym} 260 120 0 0 {name=M1 model=nfet_01v8 W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
+T {input pair, W L of 32 um2 each for a 3-sigma offset of
+3.3 mV, drawn as four fingers of W 4} 160 0 0 0 0.3 0.3 {layer=11}
+C {sky130_fd_pr/nfet_01v8.sym} 260 120 0 0 {name=M1 model=nfet_01v8 W=16 L=2 ad=2.32 as=4.24 pd=17.16 ps=26.12 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
 N 280 90 380 90 {lab=dp}
 C {devices/lab_pin.sym} 380 90 0 1 {name=l1 sig_type=std_logic lab=dp}
 N 240 120 200 120 {lab=inp}
@@ -22,7 +22,7 @@ N 280 150 380 150 {lab=tail}
 C {devices/lab_pin.sym} 380 150 0 1 {name=l3 sig_type=std_logic lab=tail}
 N 280 120 380 120 {lab=vss}
 C {devices/lab_pin.sym} 380 120 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 260 230 0 0 {name=M2 model=nfet_01v8 W=5 L=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 230 0 0 {name=M2 model=nfet_01v8 W=16 L=2 ad=2.32 as=4.24 pd=17.16 ps=26.12 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
 N 280 200 380 200 {lab=dn}
 C {devices/lab_pin.sym} 380 200 0 1 {name=l5 sig_type=std_logic lab=dn}
 N 240 230 200 230 {lab=inn}
@@ -31,7 +31,7 @@ N 280 260 380 260 {lab=tail}
 C {devices/lab_pin.sym} 380 260 0 1 {name=l7 sig_type=std_logic lab=tail}
 N 280 230 380 230 {lab=vss}
 C {devices/lab_pin.sym} 380 230 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 260 340 0 0 {name=MT model=nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 340 0 0 {name=MT model=nfet_01v8 W=2 L=0.15 ad=0.48 as=0.58 pd=2.96 ps=5.16 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
 N 280 310 380 310 {lab=tail}
 C {devices/lab_pin.sym} 380 310 0 1 {name=l9 sig_type=std_logic lab=tail}
 N 240 340 200 340 {lab=clk}
@@ -40,8 +40,11 @@ N 280 370 380 370 {lab=vss}
 C {devices/lab_pin.sym} 380 370 0 1 {name=l11 sig_type=std_logic lab=vss}
 N 280 340 380 340 {lab=vss}
 C {devices/lab_pin.sym} 380 340 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {cross-coupled latch} 640 0 0 0 0.3 0.3 {layer=11}
-C {sky130_fd_pr/nfet_01v8.sym} 740 120 0 0 {name=N1 model=nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
+T {cross-coupled latch, N1 and N2 at W 3, L 0.3 because
+their mismatch reaches the input at about 0.08} 640 0 0 0 0.3 0.3 {layer=11}
+T {P1 and P2 at W 2, L 0.3, which keeps their share of the
+offset under 0.12 mV sigma beside the larger NMOS pair} 640 520 0 0 0.3 0.3 {layer=11}
+C {sky130_fd_pr/nfet_01v8.sym} 740 120 0 0 {name=N1 model=nfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
 N 760 90 860 90 {lab=on}
 C {devices/lab_pin.sym} 860 90 0 1 {name=l13 sig_type=std_logic lab=on}
 N 720 120 680 120 {lab=op}
@@ -50,7 +53,7 @@ N 760 150 860 150 {lab=dp}
 C {devices/lab_pin.sym} 860 150 0 1 {name=l15 sig_type=std_logic lab=dp}
 N 760 120 860 120 {lab=vss}
 C {devices/lab_pin.sym} 860 120 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 740 230 0 0 {name=N2 model=nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 740 230 0 0 {name=N2 model=nfet_01v8 W=3 L=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
 N 760 200 860 200 {lab=op}
 C {devices/lab_pin.sym} 860 200 0 1 {name=l17 sig_type=std_logic lab=op}
 N 720 230 680 230 {lab=on}
@@ -59,7 +62,7 @@ N 760 260 860 260 {lab=dn}
 C {devices/lab_pin.sym} 860 260 0 1 {name=l19 sig_type=std_logic lab=dn}
 N 760 230 860 230 {lab=vss}
 C {devices/lab_pin.sym} 860 230 0 1 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 740 340 0 0 {name=P1 model=pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 740 340 0 0 {name=P1 model=pfet_01v8 W=2 L=0.3 ad=0.3757 as=0.4289 pd=2.51 ps=2.5 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
 N 760 370 860 370 {lab=on}
 C {devices/lab_pin.sym} 860 370 0 1 {name=l21 sig_type=std_logic lab=on}
 N 720 340 680 340 {lab=op}
@@ -68,7 +71,7 @@ N 760 310 860 310 {lab=vdd}
 C {devices/lab_pin.sym} 860 310 0 1 {name=l23 sig_type=std_logic lab=vdd}
 N 760 340 860 340 {lab=vdd}
 C {devices/lab_pin.sym} 860 340 0 1 {name=l24 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 740 450 0 0 {name=P2 model=pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 740 450 0 0 {name=P2 model=pfet_01v8 W=2 L=0.3 ad=0.3757 as=0.4289 pd=2.51 ps=2.5 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
 N 760 480 860 480 {lab=op}
 C {devices/lab_pin.sym} 860 480 0 1 {name=l25 sig_type=std_logic lab=op}
 N 720 450 680 450 {lab=on}
@@ -78,7 +81,9 @@ C {devices/lab_pin.sym} 860 420 0 1 {name=l27 sig_type=std_logic lab=vdd}
 N 760 450 860 450 {lab=vdd}
 C {devices/lab_pin.sym} 860 450 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {reset to vdd while the strobe is low} 1120 0 0 0 0.3 0.3 {layer=11}
-C {sky130_fd_pr/pfet_01v8.sym} 1220 120 0 0 {name=R1 model=pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
+T {R3 and R4 at L 0.3, which cuts the share of their
+turn-off mismatch from 0.45 to 0.12 mV sigma} 1120 520 0 0 0.3 0.3 {layer=11}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 120 0 0 {name=R1 model=pfet_01v8 W=0.42 L=0.15 ad=0.3757 as=0.1722 pd=2.51 ps=1.66 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
 N 1240 150 1340 150 {lab=on}
 C {devices/lab_pin.sym} 1340 150 0 1 {name=l29 sig_type=std_logic lab=on}
 N 1200 120 1160 120 {lab=clk}
@@ -87,7 +92,7 @@ N 1240 90 1340 90 {lab=vdd}
 C {devices/lab_pin.sym} 1340 90 0 1 {name=l31 sig_type=std_logic lab=vdd}
 N 1240 120 1340 120 {lab=vdd}
 C {devices/lab_pin.sym} 1340 120 0 1 {name=l32 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1220 230 0 0 {name=R2 model=pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 230 0 0 {name=R2 model=pfet_01v8 W=0.42 L=0.15 ad=0.3757 as=0.1722 pd=2.51 ps=1.66 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
 N 1240 260 1340 260 {lab=op}
 C {devices/lab_pin.sym} 1340 260 0 1 {name=l33 sig_type=std_logic lab=op}
 N 1200 230 1160 230 {lab=clk}
@@ -96,7 +101,7 @@ N 1240 200 1340 200 {lab=vdd}
 C {devices/lab_pin.sym} 1340 200 0 1 {name=l35 sig_type=std_logic lab=vdd}
 N 1240 230 1340 230 {lab=vdd}
 C {devices/lab_pin.sym} 1340 230 0 1 {name=l36 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1220 340 0 0 {name=R3 model=pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 340 0 0 {name=R3 model=pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.4289 pd=1.42 ps=2.5 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
 N 1240 370 1340 370 {lab=dp}
 C {devices/lab_pin.sym} 1340 370 0 1 {name=l37 sig_type=std_logic lab=dp}
 N 1200 340 1160 340 {lab=clk}
@@ -105,7 +110,7 @@ N 1240 310 1340 310 {lab=vdd}
 C {devices/lab_pin.sym} 1340 310 0 1 {name=l39 sig_type=std_logic lab=vdd}
 N 1240 340 1340 340 {lab=vdd}
 C {devices/lab_pin.sym} 1340 340 0 1 {name=l40 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1220 450 0 0 {name=R4 model=pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1220 450 0 0 {name=R4 model=pfet_01v8 W=0.42 L=0.3 ad=0.1218 as=0.4289 pd=1.42 ps=2.5 nf=1 mult=1 format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf ad=@ad as=@as pd=@pd ps=@ps mult=@mult m=@mult" spiceprefix=X}
 N 1240 480 1340 480 {lab=dn}
 C {devices/lab_pin.sym} 1340 480 0 1 {name=l41 sig_type=std_logic lab=dn}
 N 1200 450 1160 450 {lab=clk}

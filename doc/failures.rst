@@ -479,7 +479,12 @@ ngspice run of the schematic at typical, unless the entry names another corner.
         much again. A resizing run on schematic copies at tt, 100 samples, gave
         5.5 mV with the latch NMOS at W 2, L 0.3 and 3.7 mV with the input pair
         also at W 10, L 2.
-:Fix: Open (attempt 1 of 3 recorded here). The resize of the input pair and
-      the latch devices was started but not finished, so the row stands in
-      signoff/pending. In LSB the offset is small: 9 mV on the compare node is
-      about 0.03 LSB, common to every cell.
+:Fix: The second drawing widens the input pair to W 16, L 2 (four fingers of
+      W 4 in the cross-quad) and the latch to N1 and N2 at W 3, L 0.3 and P1
+      and P2 at W 2, L 0.3, with the reset devices R3 and R4 at L 0.3. The
+      offset bench reads q at 25 ns instead of 8 ns, because the larger pair's
+      kickback pulls both inputs about 0.2 V down and a decision near the
+      threshold at ss_cold then takes up to 10 ns, still far inside the
+      500 ns half cycle. On the extraction the row reads at most 3.1 mV at
+      3 sigma (ff_hot, 30 samples), and the block grows from 13.2 x 19.4 um to
+      17.8 x 25.4 um.

@@ -89,39 +89,51 @@ proc tap_strip {tap contact x1 x2 y} {
 }
 
 # ------------------------------------------------------------------------------
+# Device sizes (um)
+# ------------------------------------------------------------------------------
+set pair_w         4.0
+set latch_n_w      3.0
+set latch_p_w      2.0
+set latch_l        0.3
+set reset_l        0.3
+
+# ------------------------------------------------------------------------------
 # Floor plan (um), mirrored about x = 0
 # ------------------------------------------------------------------------------
 # From the bottom: substrate tap, input pair as a cross-quad in rows D and U,
 # the drain straps, NMOS latch row F with the tail, PMOS latch row G, well
 # tap, and the output latch with the strobe inverters in rows H and I.
-set tap_x          6.1
-set rail_x         6.1
-set edge_x         6.6
+set tap_x          8.4
+set rail_x         8.4
+set edge_x         8.9
 
 set row_d          1.2
-set row_u          5.3
-set pair_w         2.5
-set row_f          10.4
-set row_g          [expr {$row_f + 2.45}]
-set well_tap       [expr {$row_g + 1.3}]
+set row_u          [expr {$row_d + $pair_w + 1.6}]
+set top_u          [expr {$row_u + $pair_w}]
+set row_f          [expr {$top_u + 2.6}]
+set top_f          [expr {$row_f + $latch_n_w}]
+set row_g          [expr {$top_f + 1.45}]
+set top_g          [expr {$row_g + $latch_p_w}]
+set well_tap       [expr {$top_g + 0.3}]
 set row_h_top      [expr {$well_tap + 1.75}]
 set row_i          [expr {$row_h_top + 1.45}]
 set top_tap        [expr {$row_i + 1.15}]
 
 # tracks
-set y_inn          4.315
-set y_inp          4.685
-set y_shield_low   8.15
-set y_dn           8.75
-set y_dp           9.35
-set y_shield_high  9.95
-set y_on           [expr {$row_f + 1.325}]
+set y_inn          [expr {$row_d + $pair_w + 0.615}]
+set y_inp          [expr {$y_inn + 0.37}]
+set y_shield_low   [expr {$top_u + 0.35}]
+set y_dn           [expr {$y_shield_low + 0.6}]
+set y_dp           [expr {$y_dn + 0.6}]
+set y_shield_high  [expr {$y_dp + 0.6}]
+set y_on           [expr {$top_f + 0.325}]
 set y_clk          [expr {$y_on + 0.4}]
 set y_op           [expr {$y_clk + 0.4}]
 set y_q            [expr {$row_h_top + 0.325}]
 set y_qb           [expr {$y_q + 0.4}]
 set y_top          [expr {$y_qb + 0.4}]
 set riser_x        2.5
+set drain_x        6.4
 
 # ------------------------------------------------------------------------------
 # Substrate taps and vss rails
@@ -136,36 +148,39 @@ pair m2 [expr {$rail_x - 0.15}] 0.04 [expr {$rail_x + 0.15}] [expr {$top_tap + 0
 # ------------------------------------------------------------------------------
 # Input pair, cross-quad
 # ------------------------------------------------------------------------------
-# Rows D and U each hold one finger of W 2.5 of both devices, either side of
-# a shared tail: XM1 (inp) at upper left and lower right, XM2 (inn) at upper
-# right and lower left. Drains sit at the outer ends.
+# Each quadrant holds two fingers of one device around its drain, with the
+# tail at the centre and at both ends of the row: XM1 (inp) at upper left
+# and lower right, XM2 (inn) at upper right and lower left.
 foreach base [list $row_d $row_u] {
     set top [expr {$base + $pair_w}]
-    rect ndiff -2.53 $base 2.53 $top
+    rect ndiff -4.82 $base 4.82 $top
     pair poly 0.24 [expr {$base - 0.13}] 2.24 [expr {$top + 0.13}]
+    pair poly 2.53 [expr {$base - 0.13}] 4.53 [expr {$top + 0.13}]
     pair_column ndc 2.30 $base $top
+    pair_column ndc 4.59 $base $top
     column ndc -0.085 $base $top
 
     # dummies, every terminal on vss
-    pair ndiff 2.80 $base 5.38 $top
-    pair_column ndc 2.86 $base $top
+    pair ndiff 5.09 $base 7.67 $top
     pair_column ndc 5.15 $base $top
+    pair_column ndc 7.44 $base $top
 }
 set pad_dummy [expr {$row_d - 0.285}]
-pair poly 3.09 [expr {$row_d - 0.13}] 5.09 [expr {$row_u + $pair_w + 0.13}]
-pair_gate_pad 4.09 $pad_dummy
-pair poly 3.955 $pad_dummy 4.225 $row_d
-pair li 4.005 0.04 4.175 $pad_dummy
-pair li 2.86 0.04 3.03 [expr {$row_u + $pair_w - 0.065}]
-pair li 5.15 0.04 5.32 [expr {$row_u + $pair_w - 0.065}]
+pair poly 5.38 [expr {$row_d - 0.13}] 7.38 [expr {$top_u + 0.13}]
+pair_gate_pad 6.38 $pad_dummy
+pair poly 6.245 $pad_dummy 6.515 $row_d
+pair li 6.295 0.04 6.465 $pad_dummy
+pair li 5.15 0.04 5.32 [expr {$top_u - 0.065}]
+pair li 7.44 0.04 7.61 [expr {$top_u - 0.065}]
 
-# gate pads in the gap, lower row up and upper row down
+# The two fingers of a quadrant share a poly bar in the gap, lower row up
+# and upper row down.
 set pad_low  [expr {$row_d + $pair_w + 0.285}]
 set pad_high [expr {$row_u - 0.285}]
+pair poly 0.24 [expr {$row_d + $pair_w + 0.1}] 4.53 [expr {$row_d + $pair_w + 0.45}]
+pair poly 0.24 [expr {$row_u - 0.45}] 4.53 [expr {$row_u - 0.1}]
 pair_gate_pad 0.74 $pad_low
-pair poly 0.605 [expr {$row_d + $pair_w}] 0.875 $pad_low
 pair_gate_pad 1.74 $pad_high
-pair poly 1.605 $pad_high 1.875 $row_u
 
 # Each strap joins one pad of each row, and the two cross where the lower
 # right stub of inp passes under inn. Both run the same length to their edge.
@@ -180,8 +195,11 @@ mcon_at -1.74 $y_inp
 rect m1 -$edge_x [expr {$y_inp - 0.115}] 0.885 [expr {$y_inp + 0.115}]
 rect m1 -0.885 [expr {$y_inn - 0.115}] $edge_x [expr {$y_inn + 0.115}]
 
-# tail from the lower row through the upper row to the tail switch
-rect li -0.085 [expr {$row_d + 0.065}] 0.085 [expr {$row_f + 0.8}]
+# Tail: the centre column runs up to the tail switch, the end columns join
+# across the gap and meet the centre under the lower row.
+rect li -0.085 0.6 0.085 [expr {$row_f + 0.8}]
+pair li 4.59 0.6 4.76 [expr {$top_u - 0.065}]
+rect li -4.76 0.6 4.76 0.85
 
 # ------------------------------------------------------------------------------
 # Drain straps
@@ -190,33 +208,35 @@ rect li -0.085 [expr {$row_d + 0.065}] 0.085 [expr {$row_f + 0.8}]
 # the dummies. dn mirrors it one track lower. The pair of straps sits
 # between two vss shields at the same pitch, so that each strap has one
 # strap and one shield beside it and neither sees the input gates.
+set reset_x [expr {2.74 + $reset_l + 0.145}]
+set strap_end [expr {$reset_x + 0.185}]
 set mid_d [expr {$row_d + $pair_w / 2.0}]
-pair li 2.30 [expr {$row_u + $pair_w - 0.065}] 2.47 [expr {$row_f + 0.3}]
+pair li 2.30 [expr {$top_u - 0.3}] 2.47 [expr {$row_f + 0.3}]
 foreach side {1 -1} {
     set x [expr {$side * 2.385}]
+    set riser [expr {$side * $drain_x}]
     mcon_at $x $mid_d
-    rect m1 [expr {min($x - 0.16, 3.75 * $side - 0.16)}] [expr {$mid_d - 0.13}] \
-            [expr {max($x + 0.16, 3.75 * $side + 0.16)}] [expr {$mid_d + 0.13}]
-    rect via1 [expr {3.75 * $side - 0.13}] [expr {$mid_d - 0.13}] [expr {3.75 * $side + 0.13}] [expr {$mid_d + 0.13}]
+    rect m1 [expr {min($x, $riser) - 0.16}] [expr {$mid_d - 0.13}] [expr {max($x, $riser) + 0.16}] [expr {$mid_d + 0.13}]
+    rect via1 [expr {$riser - 0.13}] [expr {$mid_d - 0.13}] [expr {$riser + 0.13}] [expr {$mid_d + 0.13}]
 }
-pair m2 3.60 [expr {$mid_d - 0.16}] 3.90 [expr {$y_dp + 0.15}]
+pair m2 [expr {$drain_x - 0.15}] [expr {$mid_d - 0.16}] [expr {$drain_x + 0.15}] [expr {$y_dp + 0.15}]
 
-rect m2 -3.37 [expr {$y_dp - 0.15}] 3.90 [expr {$y_dp + 0.15}]
-rect m2 -3.90 [expr {$y_dn - 0.15}] 3.37 [expr {$y_dn + 0.15}]
+rect m2 -$strap_end [expr {$y_dp - 0.15}] [expr {$drain_x + 0.15}] [expr {$y_dp + 0.15}]
+rect m2 [expr {-$drain_x - 0.15}] [expr {$y_dn - 0.15}] $strap_end [expr {$y_dn + 0.15}]
 via_stack -2.385 $y_dp
 via_stack 2.385 $y_dn
 
 # shields, tied to the dummy columns
 foreach y [list $y_shield_low $y_shield_high] {
-    pair m2 0 [expr {$y - 0.15}] 3.4 [expr {$y + 0.15}]
-    pair li 2.86 [expr {$row_u + $pair_w - 0.1}] 3.03 [expr {$y + 0.13}]
-    via_stack 2.945 $y
-    via_stack -2.945 $y
+    pair m2 0 [expr {$y - 0.15}] [expr {$drain_x - 0.29}] [expr {$y + 0.15}]
+    pair li 5.15 [expr {$top_u - 0.1}] 5.32 [expr {$y + 0.13}]
+    via_stack 5.235 $y
+    via_stack -5.235 $y
 }
 
 # Risers to the resets run on metal 3 from the lower strap, so that each
 # passes over the other strap once.
-foreach {x y} [list -3.185 $y_dp 3.185 $y_dn] {
+foreach {x y} [list -$reset_x $y_dp $reset_x $y_dn] {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect m3 [expr {$x - 0.17}] [expr {$y_dn - 0.17}] [expr {$x + 0.17}] [expr {$row_g + 0.38}]
 }
@@ -224,16 +244,17 @@ foreach {x y} [list -3.185 $y_dp 3.185 $y_dn] {
 # ------------------------------------------------------------------------------
 # Row F: XN1, tail switch XMT in two fingers, XN2, with substrate taps
 # ------------------------------------------------------------------------------
-set top_f [expr {$row_f + 1.0}]
+set latch_gate [expr {2.24 - $latch_l}]
 pair ndiff 1.65 $row_f 2.53 $top_f
-pair poly 2.09 [expr {$row_f - 0.13}] 2.24 [expr {$row_g + 1.13}]
+pair poly $latch_gate [expr {$row_f - 0.13}] 2.24 [expr {$top_g + 0.13}]
 pair_column ndc 2.30 $row_f $top_f
 pair_column ndc 1.71 $row_f $top_f
 
-rect ndiff -0.68 $row_f 0.68 $top_f
+set top_t [expr {$row_f + 1.0}]
+rect ndiff -0.68 $row_f 0.68 $top_t
 pair poly 0.24 [expr {$row_f - 0.13}] 0.39 [expr {$y_clk + 0.165}]
-pair_column ndc 0.45 $row_f $top_f
-column ndc -0.085 $row_f $top_f
+pair_column ndc 0.45 $row_f $top_t
+column ndc -0.085 $row_f $top_t
 rect poly -0.39 [expr {$y_clk - 0.165}] 0.39 [expr {$y_clk + 0.165}]
 gate_pad 0.0 $y_clk
 
@@ -249,21 +270,23 @@ foreach x {-1.165 -0.535 0.535 1.165} {
 # ------------------------------------------------------------------------------
 # Row G: XP1, XP2 and the resets XR1 to XR4
 # ------------------------------------------------------------------------------
-# One diffusion a side, W 0.42 at the resets and W 1 at XP1 and XP2:
-# dp XR3 vdd XP1 on XR1 vdd, mirrored for dn and op.
-pair pdiff 2.65 $row_g 3.33 [expr {$row_g + 0.42}]
-pair pdiff 1.60 $row_g 2.65 [expr {$row_g + 1.0}]
+# One diffusion a side, W 0.42 at the resets and the full width at XP1 and
+# XP2: dp XR3 vdd XP1 on XR1 vdd, mirrored for dn and op.
+set reset_col [expr {$reset_x - 0.085}]
+pair pdiff 2.65 $row_g [expr {$reset_col + 0.23}] [expr {$row_g + 0.42}]
+pair pdiff 1.60 $row_g 2.65 $top_g
 pair pdiff 0.87 $row_g 1.60 [expr {$row_g + 0.42}]
-pair poly 2.77 [expr {$y_clk - 0.165}] 2.92 [expr {$row_g + 0.55}]
+pair poly 2.74 [expr {$y_clk - 0.165}] [expr {2.74 + $reset_l}] [expr {$row_g + 0.55}]
 pair poly 1.28 [expr {$y_clk - 0.165}] 1.43 [expr {$row_g + 0.55}]
-pair_gate_pad 2.845 $y_clk
+set reset_pad [expr {2.74 + $reset_l / 2.0}]
+pair_gate_pad $reset_pad $y_clk
 pair_gate_pad 1.355 $y_clk
 
-pair_column pdc 3.10 $row_g [expr {$row_g + 0.42}]
-pair_column pdc 2.42 $row_g [expr {$row_g + 1.0}]
-pair_column pdc 1.71 $row_g [expr {$row_g + 1.0}]
+pair_column pdc $reset_col $row_g [expr {$row_g + 0.42}]
+pair_column pdc 2.42 $row_g $top_g
+pair_column pdc 1.71 $row_g $top_g
 pair_column pdc 0.93 $row_g [expr {$row_g + 0.42}]
-foreach x {-3.185 3.185} {
+foreach x [list -$reset_x $reset_x] {
     set y [expr {$row_g + 0.21}]
     via_stack $x $y
     rect m2   [expr {$x - 0.15}] [expr {$y - 0.185}] [expr {$x + 0.15}] [expr {$y + 0.185}]
@@ -271,7 +294,7 @@ foreach x {-3.185 3.185} {
 }
 
 # vdd up to the well tap
-pair li 2.42 [expr {$row_g + 0.7}] 2.59 [expr {$well_tap + 0.1}]
+pair li 2.42 [expr {$top_g - 0.3}] 2.59 [expr {$well_tap + 0.1}]
 pair li 0.93 [expr {$row_g + 0.3}] 1.10 [expr {$well_tap + 0.1}]
 
 # ------------------------------------------------------------------------------
@@ -283,10 +306,11 @@ pair li 0.93 [expr {$row_g + 0.3}] 1.10 [expr {$well_tap + 0.1}]
 pair li 1.71 [expr {$top_f - 0.3}] 1.88 [expr {$row_g + 0.3}]
 gate_pad -2.165 $y_op
 gate_pad 2.165 $y_on
-foreach x {-2.845 -1.355 0.0 1.355 2.845} {
+foreach x [list -$reset_pad -1.355 0.0 1.355 $reset_pad] {
     mcon_at $x $y_clk
 }
-rect m1 -2.99 [expr {$y_clk - 0.13}] 2.99 [expr {$y_clk + 0.13}]
+set clk_end [expr {$reset_pad + 0.145}]
+rect m1 -$clk_end [expr {$y_clk - 0.13}] $clk_end [expr {$y_clk + 0.13}]
 mcon_at -1.795 $y_on
 mcon_at 2.165 $y_on
 rect m1 [expr {-$riser_x - 0.16}] [expr {$y_on - 0.13}] 2.31 [expr {$y_on + 0.13}]

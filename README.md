@@ -85,9 +85,9 @@ Four leaf blocks are drawn, each by one Magic Tcl script in layout/ that `make l
 | tidal_array      | 96.5 x 348.7  | 1,155 unit PMOS, 180 of them dummies | clean, match | main_spread, at most 2.6 LSB              | doc/tidal_array.png    |
 | tidal_switch     | 17.4 x 4.6    | 14 MOSFETs                       | clean, match | switch_rout, at least 3 GOhm at 0.7 V         | doc/tidal_switch.png   |
 | tidal_memory     | 70.8 x 51.2   | 40 MOSFETs and a 44 x 44 um MIM  | clean, match | sample_switch_ron_block, 4 to 16 kOhm         | doc/tidal_memory.png   |
-| tidal_comparator | 13.2 x 19.4   | 32 MOSFETs, 4 of them dummies    | clean, match | comparator_offset, 3 sigma at most 5 mV (open) | doc/tidal_comparator.png |
+| tidal_comparator | 17.8 x 25.4   | 36 MOSFETs, 4 of them dummies    | clean, match | comparator_offset, 3 sigma at most 5 mV       | doc/tidal_comparator.png |
 
-The array is simulated with the parallel units of each source merged into one device (mult equal to their count), and the memory from an extraction whose junctions are distributed among the devices of a net, because Magic otherwise gives a shorted dummy the whole diffusion of its net (doc/failures.rst, entry 39). Both netlists are written by layout/extract.tcl. The replica node's copies of the compare node's loads are the kit generator's device, as the switch cell's cal steering device is, and a metal1 trim plate on the replica line takes up what the drawn switch cells add. The comparator meets DRC and LVS but not its offset row, which stands in signoff/pending (doc/failures.rst, entry 43).
+The array is simulated with the parallel units of each source merged into one device (mult equal to their count), and the memory from an extraction whose junctions are distributed among the devices of a net, because Magic otherwise gives a shorted dummy the whole diffusion of its net (doc/failures.rst, entry 39). Both netlists are written by layout/extract.tcl. The replica node's copies of the compare node's loads are the kit generator's device, as the switch cell's cal steering device is, and a metal1 trim plate on the replica line takes up what the drawn switch cells add. The comparator was drawn twice: at its first sizes it missed its offset row, and the second drawing widens the input pair and lengthens the latch (doc/failures.rst, entry 43).
 
 The pictures are redrawn with `make picture`, which needs a Python with the klayout module (KLAYOUT_PYTHON).
 
