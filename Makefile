@@ -6,7 +6,7 @@ BUILD  := build
 VENV   := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all rtl netlists layout picture plots test logic logic-model reset venv crossings flow clean
+.PHONY: decisions all rtl netlists layout picture plots test logic logic-model reset venv crossings flow clean
 
 all: rtl netlists layout
 
@@ -167,6 +167,24 @@ plots: $(PLOT_PYTHON)
 	    --title "Whole circuit at tt, five samples of signoff run signoff/tidal.toml" --out doc/dnl_msb_tt.png
 	$(PLOT_PYTHON) scripts/plot_calibration.py $(SIGNOFF_RUN)/whole/$(PLOT_SAMPLE) --work $(BUILD)/trace \
 	    --title "Whole circuit at tt, $(PLOT_SAMPLE): calibration of cells 0 and 1" --out doc/calibration_tt.png
+
+# ------------------------------------------------------------------------------
+# The model's decisions, outside CI
+# ------------------------------------------------------------------------------
+# Bisects the transistors' threshold at the first decision of every cell and at
+# every decision of cell 0 along the model's two paths, at tt without mismatch
+# and at the first DECISION_SAMPLES samples of signoff/tidal.toml's draws. The
+# model takes one threshold a sample, so each difference is its decision error.
+DECISION_SAMPLES ?= 2
+
+decisions: all $(PYTHON)
+	@mkdir -p $(BUILD)/decisions
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/decisions.toml decisions --corner tt \
+	    --samples 0 --out $(BUILD)/decisions/nominal > $(BUILD)/decisions/nominal.log 2>&1 & \
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim benches/decisions.toml decisions --corner tt \
+	    --samples $(DECISION_SAMPLES) -j $(DECISION_SAMPLES) --out $(BUILD)/decisions/samples \
+	    > $(BUILD)/decisions/samples.log 2>&1; status=$$?; wait $$! || status=1; \
+	cat $(BUILD)/decisions/nominal.log $(BUILD)/decisions/samples.log; exit $$status
 
 # ------------------------------------------------------------------------------
 # Crossings, outside CI

@@ -54,7 +54,9 @@ class Plan:
 FIVE_DECISIONS = Plan(codes=(16, 24, 20, 18, 17), bracket=0.15, halvings=4)
 
 TRIM_BITS     = 5
-EXTRA_PORTS   = ("cal", "cal_cell", "cal_reference", "dump_cell", "out_cell", "src_m0")
+CELLS         = 15
+HELD_CODE     = 16          # the code that a cell's trim holds before its search
+EXTRA_PORTS   = ("cal", "cal_cell", "cal_reference", "dump_cell", "out_cell", "src_cell")
 ERROR         = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|"
                            r"Timestep too small|no such vector|failed!", re.M)
 STEP          = re.compile(r"^step (.*)$", re.M)
@@ -66,18 +68,23 @@ WINDOW        = re.compile(r"^window (.*)$", re.M)
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
-def compare_core(core_text):
-    """tidal_core as tidal_core_compare: cell 0 with its trim DAC against the reference.
+def compare_core(core_text, cell=0):
+    """tidal_core as tidal_core_compare: one MSB cell with its trim DAC against the reference.
 
     Every instance keeps its place, so a mismatch sample draws the same
-    devices as in the core. Trim DACs 1 to 14 come last in the core and are
-    left out: they are static and load only vbp. Cell 0's three drains
-    and the reference switches' cal drains leave on ports of their own, for
-    the probes, and src_m0 takes the injected delta.
+    devices as in the core. The trim DACs come last in the core, and those
+    after the cell's own are left out: they are static and load only vbp.
+    The trim DACs ahead of it hold code 16. The cell's three drains and the
+    reference switches' cal drains leave on ports of their own, for the
+    probes, its source takes the injected delta on port src_cell, its select
+    is port sel_cell and its trim bits are ports cell_trim_B and cell_trim_b_B.
     """
+    if not 0 <= cell < CELLS:
+        raise ValueError(f"no MSB cell {cell}")
     ports, body = netlist.subckt(core_text)
     names = [netlist.instance(line) for line in body]
-    for name in ("xsw_m0", "xmemory", "xcomparator", "xtrim0"):
+    switch, trim = f"xsw_m{cell}", f"xtrim{cell}"
+    for name in (switch, "xmemory", "xcomparator", trim):
         if name not in names:
             raise ValueError(f"no {name} in the core netlist")
     trims = [k for k, name in enumerate(names) if name and name.startswith("xtrim")]
@@ -85,22 +92,38 @@ def compare_core(core_text):
               (name and name.startswith("xsw_"))]
     if min(trims) < max(analog):
         raise ValueError("a trim DAC comes ahead of a switch, the memory or the comparator in the core, "
-                         "so a deck without trim DACs 1 to 14 would shift their mismatch draws")
+                         "so a deck without the later trim DACs would shift their mismatch draws")
+
+    rename = {f"src_m{cell}": "src_cell", f"sel_m_{cell}": "sel_cell"}
+    for held in range(cell + 1):
+        for bit in range(TRIM_BITS):
+            index = TRIM_BITS * held + bit
+            if held == cell:
+                rename[f"trim_{index}"], rename[f"trim_b_{index}"] = f"cell_trim_{bit}", f"cell_trim_b_{bit}"
+            else:
+                level = (HELD_CODE >> bit) & 1
+                rename[f"trim_{index}"], rename[f"trim_b_{index}"] = ("vdd", "vss") if level else ("vss", "vdd")
 
     kept = []
     for line, name in zip(body, names):
-        if name and re.fullmatch(r"xtrim([1-9]|1[0-4])", name):
+        later = re.fullmatch(r"xtrim(\d+)", name) if name else None
+        if later and int(later.group(1)) > cell:
+            continue
+        if not name:
+            kept.append(line)
             continue
         fields = line.split()
-        if name == "xsw_m0":
+        fields = fields[:1] + [rename.get(field, field) for field in fields[1:]]
+        if name == switch:
             fields[5], fields[6], fields[7] = "out_cell", "dump_cell", "cal_cell"
-        elif name and re.fullmatch(r"xsw_(l\d|x)", name):
+        elif re.fullmatch(r"xsw_(l\d|x)", name):
             fields[7] = "cal_reference"
-        kept.append(" ".join(fields) if name else line)
+        kept.append(" ".join(fields))
 
-    used = [port for port in ports if not re.fullmatch(r"trim(_b)?_(\d+)", port)
-            or int(port.rsplit("_", 1)[1]) < TRIM_BITS]
-    ports = used + list(EXTRA_PORTS)
+    used = [rename.get(port, port) for port in ports if not re.fullmatch(r"trim(_b)?_\d+", port)]
+    used = [port for port in used if port not in ("src_cell", "cal")]
+    ports = used + [f"cell_trim_{bit}" for bit in range(TRIM_BITS)] + \
+        [f"cell_trim_b_{bit}" for bit in range(TRIM_BITS)] + list(EXTRA_PORTS)
     return "\n".join([".subckt tidal_core_compare " + " ".join(ports)] + kept + [".ends"]), ports
 
 
@@ -160,13 +183,11 @@ def core_nodes(ports):
     """Bench nodes of the compare core's ports."""
     nodes = []
     for port in ports:
-        trim = re.fullmatch(r"trim(_b)?_(\d)", port)
+        trim = re.fullmatch(r"cell_trim(_b)?_(\d)", port)
         if port == "vss":
             nodes.append("0")
         elif trim:
             nodes.append(f"{'tb' if trim.group(1) else 't'}{trim.group(2)}")
-        elif port == "sel_m_0":
-            nodes.append("sel_cell")
         elif re.fullmatch(r"on_m_\d+|sel_m_\d+|on_l_\d", port):
             nodes.append("0")
         else:
@@ -174,9 +195,9 @@ def core_nodes(ports):
     return " ".join(nodes)
 
 
-def deck(header, cells, core_text, plan=FIVE_DECISIONS, search=True):
-    """The compare deck: a zero-delta run, then, with search, the bracket and bisection."""
-    core, ports = compare_core(core_text)
+def deck(header, cells, core_text, plan=FIVE_DECISIONS, search=True, cell=0):
+    """The compare deck of one MSB cell: a zero-delta run, then, with search, the bracket and bisection."""
+    core, ports = compare_core(core_text, cell)
     lines = [
         "TIDAL compare path: net threshold of memory and comparator",
         f".include {header}",
@@ -200,7 +221,7 @@ def deck(header, cells, core_text, plan=FIVE_DECISIONS, search=True):
         "",
         # The delta enters at the cell's source node, ahead of its cascode and
         # switch, so the compare node can never rise above the cell's source.
-        "Idelta 0 src_m0 dc 0",
+        "Idelta 0 src_cell dc 0",
     ]
 
     # control lines
@@ -230,7 +251,7 @@ def deck(header, cells, core_text, plan=FIVE_DECISIONS, search=True):
         "set num_threads=1",
         "save v(q) v(vdd) i(Vprobe_cell) i(Vprobe_ref) i(Vprobe_dump) i(Vprobe_out)",
         "",
-        "* cell 0 at the dump, at the first code, for the model's check of",
+        "* the cell at the dump, at the first code, for the model's check of",
         "* mismatch draws. Its off drains leak, so all three are summed.",
         "op",
         "let cell_dc = i(Vprobe_dump) + i(Vprobe_cell) + i(Vprobe_out)",
@@ -331,13 +352,13 @@ def read_windows(text, plan):
 
 
 def read_cell_dc(text):
-    """Cell 0's whole current (A) at the first code, from the deck's operating point."""
+    """The cell's whole current (A) at the first code, from the deck's operating point."""
     found = CELL_DC.findall(text)
     if len(found) != 1:
         raise ValueError("the deck printed no single cell_dc_a line")
     value = float(found[0])
     if not np.isfinite(value) or value <= 0:
-        raise ValueError(f"cell 0 current {value} at the dump is not positive")
+        raise ValueError(f"cell current {value} at the dump is not positive")
     return value
 
 

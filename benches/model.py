@@ -29,9 +29,11 @@ TRIM_BITS  = 5
 CAL_TEMP   = 0.0      # calibration temperature of the drift record
 READ_TEMP  = 70.0     # read temperature of the drift record
 
-# One decision, the first after the hold, with the compare bench's search.
-FIRST_DECISION = compare.Plan(codes=(16,), bracket=compare.FIVE_DECISIONS.bracket,
-                              halvings=compare.FIVE_DECISIONS.halvings)
+# One decision, the first after the hold, in the compare bench's bracket halved
+# six times. The model takes this one threshold for every decision of a sample,
+# so it is bisected to 0.005 LSB: at four halvings (0.019 LSB) the threshold's
+# own rounding moved every cell of a sample the same way by up to 0.01 LSB.
+FIRST_DECISION = compare.Plan(codes=(16,), bracket=compare.FIVE_DECISIONS.bracket, halvings=6)
 
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|"
                    r"Timestep too small|no such vector|failed!", re.M)

@@ -322,7 +322,8 @@ DR24 to DR26 concern the tracking pass, which is not built yet.
        decision error. The whole bench prints every cell's trim at cal_done.
      - Match bench at tt nominal and at five samples, project row
        model_given_trims (at most 0.05 LSB); the cell counts and decision errors
-       are recorded in the datasheet.
+       are recorded in the datasheet, beside the per-cell and per-decision
+       thresholds of ``make decisions`` (outside CI).
    * - DR21
      - The compare deck left out trim DACs 1 to 14, so every later device drew
        another mismatch than in the core.
@@ -349,9 +350,12 @@ DR24 to DR26 concern the tracking pass, which is not built yet.
      - A threshold bisected at every decision of every cell and sample would
        cost about 2,000 CPU minutes a CI run.
      - high
-     - One bisected threshold a sample, at the first decision, and two
-       zero-delta runs for the decision corrections.
-     - CPU time of the model and match benches in the README.
+     - One bisected threshold a sample, at the first decision, to 0.005 LSB,
+       and two zero-delta runs for the decision corrections. ``make decisions``
+       bisects each cell's first decision and cell 0's later decisions at tt
+       without mismatch and at two samples, outside CI.
+     - CPU time of the model and match benches in the README; the results of
+       ``make decisions`` in the datasheet.
    * - DR28
      - With only the memory drawn, the replica's strap would be extracted while
        the compare node's drains stayed schematic.

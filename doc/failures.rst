@@ -488,3 +488,19 @@ ngspice run of the schematic at typical, unless the entry names another corner.
       500 ns half cycle. On the extraction the row reads at most 3.1 mV at
       3 sigma (ff_hot, 30 samples), and the block grows from 13.2 x 19.4 um to
       17.8 x 25.4 um.
+
+44 The model's threshold rounded by its bisection
+================================================
+
+:Symptom: The first run of ``make decisions`` at tt bisected the first decision
+          of every cell. Against cell 0, the other cells' thresholds (in the
+          model's DC terms) read +0.000 to +0.022 LSB higher in sample 1 and
+          -0.018 to +0.002 LSB in sample 2, every cell of a sample the same way.
+:Cause: The model's one threshold a sample was bisected in the compare bench's
+        bracket of 0.3 LSB halved four times, so it lay anywhere in a last step
+        of 0.019 LSB and carried up to 0.01 LSB of rounding into every decision
+        of its sample. The common sign over a sample's cells is cell 0's own
+        rounding.
+:Fix: The model bisects its one threshold with six halvings (0.005 LSB), which
+      costs two more runs of the one-decision deck, and ``make decisions``
+      bisects every threshold as finely.

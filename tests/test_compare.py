@@ -143,15 +143,39 @@ def test_compare_core_puts_cell_0_and_the_reference_on_ports_of_their_own():
     for name in [f"Xsw_m{k}" for k in range(1, 15)]:
         line = next(line.split() for line in text.splitlines() if line.startswith(name + " "))
         assert line[7] == "cal"
-    assert "trim_5" not in ports and "trim_4" in ports and "trim_b_0" in ports and ports[-1] == "src_m0"
+    assert not any(port.startswith("trim") for port in ports)
+    assert "cell_trim_4" in ports and "cell_trim_b_0" in ports and ports[-1] == "src_cell"
+    assert re.search(r"(?m)^Xtrim0 vdd vbp src_cell vss cell_trim_4 ", text)
+
+
+def test_compare_core_of_a_later_cell_keeps_the_trim_dacs_ahead_of_it_at_code_16():
+    text, ports = compare.compare_core(CORE, cell=3)
+    core_order = [name for name in instances(CORE) if name not in {f"xtrim{k}" for k in range(4, 15)}]
+    assert instances(text) == core_order
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
+    assert lines["Xsw_m3"][3:9] == ["vbc", "src_cell", "out_cell", "dump_cell", "cal_cell", "on_m_3"]
+    assert lines["Xsw_m3"][9] == "sel_cell" and lines["Xsw_m0"][9] == "sel_m_0"
+    assert lines["Xsw_m0"][5:8] == ["iout", "vss", "cal"]
+    # code 16 on trim DACs 0 to 2: bit 4 high, bits 3 to 0 low
+    assert lines["Xtrim1"][3:15] == ["src_m1", "vss", "vdd", "vss", "vss", "vss", "vss",
+                                     "vss", "vdd", "vdd", "vdd", "vdd"]
+    assert lines["Xtrim3"][5:15] == [f"cell_trim_{bit}" for bit in range(4, -1, -1)] + \
+        [f"cell_trim_b_{bit}" for bit in range(4, -1, -1)]
+    assert "src_cell" in lines["Xarray"] and "src_m3" not in lines["Xarray"]
+    assert "sel_cell" in ports and "sel_m_3" not in ports and "sel_m_0" in ports
+
+
+def test_compare_core_refuses_a_cell_out_of_range():
+    with pytest.raises(ValueError, match="no MSB cell"):
+        compare.compare_core(CORE, cell=15)
 
 
 def test_deck_holds_a_real_cell_with_its_trim_and_no_source_on_cal():
     text = compare.deck("header.spice", "cells.spice", CORE)
     assert re.search(r"(?m)^Xcore .* tidal_core_compare$", text)
-    assert re.search(r"(?m)^Xtrim0 vdd vbp src_m0 ", text)
+    assert re.search(r"(?m)^Xtrim0 vdd vbp src_cell ", text)
     sources = re.findall(r"(?m)^I\w+ (\S+) (\S+) ", text)
-    assert ("0", "src_m0") in sources
+    assert ("0", "src_cell") in sources
     assert not any("cal" in node or "ref" in node for pair in sources for node in pair)
     assert re.search(r"(?m)^Cw_cal\s+cal\s+vss\s+30f$", text) and re.search(r"(?m)^Cw_ref\s+ref\s+vss\s+30f$", text)
 
