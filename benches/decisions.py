@@ -59,9 +59,12 @@ def main():
                   f"dc_threshold_lsb {found - gap:.4f} error_lsb {found - gap - dc_thresholds[0]:.4f}")
         cell_errors = [value - dc_thresholds[0] for value in dc_thresholds[1:]]
 
-        # Cell 0's later decisions. The model's window offset at each comes from
-        # the same path's zero-delta run, so its error there is the move of the
-        # net threshold from the first decision. The delta that brings code 24
+        # Cell 0's later decisions. The model takes the net threshold of the
+        # first decision for every decision, so the move of the net threshold
+        # from the first decision is printed as its error there. This leaves
+        # out any error of the model's window offsets, which come from the
+        # paths' zero-delta runs, where the node runs away from the threshold
+        # at every decision but the last. The delta that brings code 24
         # or 8 to the threshold is about 2.3 LSB, of which about 5 % does not
         # reach the cal drain, so these brackets are twice as wide and halved
         # once more.

@@ -504,3 +504,23 @@ ngspice run of the schematic at typical, unless the entry names another corner.
 :Fix: The model bisects its one threshold with six halvings (0.005 LSB), which
       costs two more runs of the one-decision deck, and ``make decisions``
       bisects every threshold as finely.
+
+45 The net threshold moves along the search
+==========================================
+
+:Symptom: ``make decisions`` at tt bisected cell 0's net threshold at every
+          decision of the model's two paths. It sits 0.001 to 0.015 LSB above
+          the first decision's (mean of the eight later decisions 0.0075 LSB
+          without mismatch, 0.0068 and 0.0032 LSB at samples 1 and 2), where
+          the model takes it as equal. The largest moves are at codes 12, 14
+          and 15 of the downward path and at code 24 of the upward one.
+:Cause: Not found yet. The moves do not grow with the time since the hold, so
+        the memory's droop is not their cause; they change with the code and
+        the delta that brings the cell to the threshold. The model's window
+        offsets are also taken where the node runs away from the threshold
+        (zero delta), so their own error is not yet measured.
+:Fix: Open (attempt 1 of 3). The model's decisions at the later positions carry
+      up to about 0.0075 LSB of bias at tt, above the 0.005 LSB aimed at. The
+      next attempt takes each path's windows with the cell held near the
+      threshold at every decision, and measures the model's error in its own DC
+      terms at the flip.
