@@ -89,6 +89,7 @@ OUTPUT_LEVELS = (0.0, 0.5)
 CAL_POINTS    = tuple((code, "cal") for code in (0, 1, 2, 4, 8, 16))
 CARRY_POINTS  = ((15, "cal"), (31, "cal"))
 OUTPUT_POINTS = tuple((16, level) for level in OUTPUT_LEVELS)
+DUMP_CODE     = 16    # the compare deck's first code
 
 
 def point_plan(temp):
@@ -160,6 +161,25 @@ def temperature_block(temp, points, probes):
     return lines
 
 
+def dump_block(temp):
+    """Cell 0 at its dump, at trim code 16, as the compare deck holds it for its check of draws.
+
+    Through its dump rather than its output, so that both decks read the
+    cell through the same steering device.
+    """
+    lines = [f"option temp = {temp:g}"]
+    for bit in range(TRIM_BITS):
+        on = (DUMP_CODE >> bit) & 1
+        lines.append(f"alter Vtrim_{bit} dc = {'$high' if on else '0'}")
+        lines.append(f"alter Vtrim_b_{bit} dc = {'0' if on else '$high'}")
+    lines += ["alter Vscale dc = 0", "alter Voffset dc = 0", "alter Von_m_0 dc = 0", "op"]
+    for probe in ("probe_m0", DUMP_PROBE):
+        lines.append(f"let figure = i(V{probe})")
+        lines.append(f'echo "point {temp:g} {DUMP_CODE} dump {probe} $&figure"')
+    lines += ["destroy all", "alter Von_m_0 dc = $high"]
+    return lines
+
+
 def source_deck(header, cells, core_text, plan):
     probe_text, ports, probes = probe_core(core_text)
     lines = [
@@ -184,6 +204,7 @@ def source_deck(header, cells, core_text, plan):
               "let figure = high", 'echo "point 0 0 supply vdd $&figure"', "destroy all"]
     for temp, points in plan.items():
         lines += temperature_block(temp, points, probes + [DUMP_PROBE])
+    lines += dump_block(next(iter(plan)))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -402,7 +423,10 @@ def characterise(folder, header, cells, temp):
         path.write_text(parameters(points, at_temp, output_at, threshold, offsets, 1e-6))
         files[name] = path.name
     reference = 63 * lsb + points[(float(temp), 0, "cal", "probe_x")]
-    whole_cell = sum(points[(float(temp), 16, str(OUTPUT_LEVELS[0]), probe)] for probe in ("probe_m0", DUMP_PROBE))
+    dump = [(float(temp), DUMP_CODE, "dump", probe) for probe in ("probe_m0", DUMP_PROBE)]
+    if any(key not in points for key in dump):
+        raise ValueError("the source deck printed no point of cell 0 at its dump")
+    whole_cell = sum(points[key] for key in dump)
     draw = (cell_dc - whole_cell) / lsb
     return files, {"threshold_lsb": threshold, "superposition_lsb": superposition(points, temp) / lsb,
                    "reference_lsb": reference / lsb, "cell_draw_lsb": draw, "offsets": offsets}

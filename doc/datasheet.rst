@@ -156,19 +156,24 @@ trim_spare), so no cell of the 30 samples a corner reaches either end.
 =========
 
 The results of the CI run of this design are listed in the following table
-(``bash .ci/run`` on a clean clone, which runs ``signoff run`` on signoff/tidal.toml and
-signoff/tidal_array.toml). Each figure is the range over the fixed-seed mismatch
+(``bash .ci/run`` on a clean clone, which runs ``signoff run`` on every
+configuration in signoff/). Each figure is the range over the fixed-seed mismatch
 samples of that run at each corner, and "nominal" marks a row simulated without
 mismatch. The last column names the bench that made the figure, what it simulated
-and the sample count. In every bench of tidal.toml the analog blocks are
-schematics (xschem netlists with junction areas and estimated wire loads) and the
-unit array is the merged extraction of its drawn layout, which is written
-"schematic" below. main_spread simulates the full extraction of the drawn array
-alone. Rows marked "model" come from the real-number model, whose parameters the
-same bench takes from block simulations of the schematic at the same corner and
-sample. The margin is the distance from the worst figure to the nearest limit.
-Limits are the specification's from function_tt to the flow rows, and the
-project's own from compare_threshold on.
+and the sample count. In every bench of tidal.toml the four drawn blocks (the unit
+array, the MSB switch cell, the current memory and the comparator) are simulated
+from the extraction of their layout, with coupling capacitance and no wire
+resistance, the array with the parallel units of each source merged. The bias,
+the trim DACs and the binary and extra switch cells are schematics (xschem
+netlists with junction areas and estimated wire loads), and the nets between
+blocks keep their estimated wire loads. This is written "extracted blocks" below.
+Rows marked "model" come from the real-number model, whose parameters the same
+bench takes from block simulations of the same netlists at the same corner and
+sample. main_spread, switch_rout, sample_switch_ron_block and comparator_offset
+are the rows of the blocks' own configurations, each simulating its block's
+extraction alone ("extracted layout"). The margin is the distance from the worst
+figure to the nearest limit. Limits are the specification's from function_tt to
+the flow rows, and the project's own from compare_threshold on.
 
 .. list-table::
    :header-rows: 1
@@ -410,8 +415,12 @@ run.
 noise_estimate is an estimate, because ngspice has no periodic noise analysis. The
 noise frozen on the hold capacitor at the end of sampling and the noise integrated
 on the compare node over two cycles are each taken from .noise at fixed operating
-points (sampled 0.075 LSB, integrated 0.080 LSB at 3 sigma at tt) and added in
-power.
+points, both from 1 Hz, so that the slow noise that a held trim keeps for hours is
+counted, and added in power (at tt @NOISETT@). Only the memory transistor's own
+noise below 1 kHz is left out, because it enters the sample and the decision at
+most 16 us apart and cancels. The margin at ff_hot is thin (@NOISEFF@ against
+0.12 LSB); doc/failures.rst, entry 38, records the attempt that brought it under
+the line.
 
 In the same run the array bench printed the stored reference at 64.11 to 64.18 LSB
 and the extra source at 1.11 to 1.18 LSB over every corner and sample, the trim
@@ -421,6 +430,78 @@ and replica capacitances at 57.8 to 58.9 fF. The calibration takes 383.76 cycles
 from the release of rst_n and cal_start at 20.25 us, against the 381 cycles of
 the sequence, because the first rising edge comes 0.75 us after the release and
 the start synchroniser takes two more edges.
+
+5.1 Drawn blocks
+----------------
+
+Four leaf blocks are drawn, each by one Magic Tcl script in layout/ that
+``make layout`` runs, and each has a sign-off configuration of kind analog with
+one row on the block alone. Their results in the CI run of section 5 are listed
+in the following table. DRC runs in Magic and KLayout, LVS in netgen against the
+block's xschem netlist, and each row simulates the block's extraction alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 13 24 12 36
+
+   * - Block
+     - Size (um)
+     - Devices
+     - DRC, LVS
+     - Row on the block alone, CI run
+   * - tidal_array
+     - 96.5 x 348.7
+     - 1,155 unit PMOS, 180 of them dummies
+     - clean, match
+     - main_spread at most 2.6 LSB: @MAIN@
+   * - tidal_switch
+     - 17.4 x 4.6
+     - 14 MOSFETs
+     - clean, match
+     - switch_rout at least 3 GOhm at 0.7 V: @ROUT@
+   * - tidal_memory
+     - 70.8 x 51.2
+     - 40 MOSFETs and a 44 x 44 um MIM capacitor
+     - clean, match
+     - sample_switch_ron_block 4 to 16 kOhm: @RON@
+   * - tidal_comparator
+     - 17.8 x 25.4
+     - 36 MOSFETs, 4 of them dummies
+     - clean, match
+     - comparator_offset at most 5 mV at 3 sigma, 30 samples: @OFFSET@
+
+The memory holds the memory transistor and its cascode beside the hold
+capacitor, the sample switch with its half-size dummy, the two preset switches
+mirrored about the block's axis, and the replica node's copies of the compare
+node's loads, drawn with the kit generator's device as the switch cell's cal
+steering device is. The cal line carries the twin of the replica's strap, and a
+metal 1 trim plate on the replica line takes up the capacitance that the drawn
+switch cells add to the compare node (row replica_ratio). The comparator's input
+pair is a cross-quad of four fingers a device with dummies at both ends, and its
+latch pairs are mirrored about the same axis. It was drawn twice: at its first
+sizes (input pair W 5, L 2, latch W 1, L 0.15) it read 8.4 to 9.3 mV at 3 sigma,
+and the second drawing widens the input pair to W 16, L 2 and the latch to
+L 0.3 (doc/failures.rst, entry 43).
+
+The extraction that the benches take for the array merges the parallel units of
+each source into one device and keeps coupling capacitance. The capacitance of a
+few of its nodes, summed over every capacitor on the node in each netlist, is
+listed in the following table beside the full extraction of the same layout and
+the merged netlist of the first release, which had coupling turned off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Node
+     - Full extraction (fF)
+     - Merged, with coupling (fF)
+     - Merged, first release (fF)
+@CAPS@
+
+The memory is extracted with its junctions distributed among the devices of a
+net, because Magic otherwise gives a shorted dummy the whole diffusion of its net
+(doc/failures.rst, entry 39).
 
 6 Real-number model
 ===================
@@ -488,32 +569,89 @@ simulated current at trim codes 15 and 31 and the sum of its single bits, so the
 trim DAC is linear to well within a hundredth of an LSB and the model's sum of bit
 currents stands.
 
+The compare path's threshold is bisected once a sample, at cell 0's first
+decision after the hold, to 0.005 LSB. Each later decision integrates a cell
+current that differs from the DC current by the cell's own transient, so the
+model adds to each decision the integrated less the DC current of cell 0 at that
+position, indexed by the bit under test and the bit above it. These offsets come
+from two runs of the compare deck at zero delta along the two search paths
+(16, 24, 20, 18, 17 and 16, 8, 12, 14, 15). The compare deck is written from the
+core's own lines in the core's order, with the trim DACs after the cell's own
+left out, so that a mismatch sample draws the same devices as in the core. Row
+cell_draw holds the difference of cell 0's current between the model's DC deck
+and the compare deck at every corner and five samples: @CELLDRAW@.
+
 The match bench runs the whole-circuit deck and the model on the same netlist at
-tt without mismatch, and compares the calibrated transfer at the 16 codes k x 64.
-The results of the CI run are listed in the following table, in LSB of the whole
-circuit's own end points.
+tt without mismatch and at the whole bench's five mismatch samples, and compares
+the calibrated transfer at the 32 codes of the pattern (k x 64 and k x 64 - 1).
+The whole circuit prints each cell's trim code at cal_done, read from the logic.
+Besides its own calibration, the model is also given the whole circuit's trim
+codes, which separates the model's currents from its decisions. The results of
+the CI run are listed in the following table, in LSB of the whole circuit's own
+end points.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 40
+   :widths: 16 14 14 14 14 14 14
 
-   * - Comparison
-     - Worst difference
-   * - MSB-boundary codes 0, 64, ... 960 (row model_match)
-     - 0.0081 LSB
-   * - codes k x 64 - 1 and 1023, off the boundaries (recorded only)
-     - 0.0133 LSB
-   * - untrimmed transfer, all 32 codes of the pattern (recorded only)
-     - 0.0196 LSB
-   * - full scale, whole circuit and model
-     - 10.1681 and 10.1682 uA
+   * - Run at tt
+     - Boundary codes, own trims (row model_match at nominal)
+     - Off the boundaries, own trims
+     - All 32 codes, given trims (row model_given_trims)
+     - Cells on the whole circuit's code (of 15)
+     - Signed mean decision error
+     - Untrimmed, all 32 codes
+@MATCH@
 
-The model found trim code 14 for every cell, and the differences at the
-boundaries, far below one trim step of 0.26 LSB, show that the whole circuit found
-the same. The model's closest decision in that
-calibration is 0.079 LSB from the threshold (row decision_margin), so a small
-error in the model's threshold cannot turn a decision of all 15 cells, which are
-alike without mismatch.
+The boundary error of the model's own calibration under mismatch gates nothing,
+because one trim step (0.25 to 0.27 LSB) already exceeds the 0.25 LSB of
+model_match wherever the model and the whole circuit choose neighbouring codes
+for one cell. The given-trim error shows how closely the model's currents follow
+the transistors once both hold the same trims. The decision error of a cell is
+the model's level less its threshold at the worst decision that disagrees with
+the whole circuit's search, positive where the model reads the cell high, and
+zero where every decision agrees.
+
+``make decisions`` (outside CI) bisects the transistors' threshold where the
+model takes its one threshold: at the first decision of each of the 15 cells,
+with the trim DACs ahead of the cell at code 16, and at every later decision of
+cell 0 along the two paths. Its results at tt without mismatch and at the first
+two mismatch samples of signoff/tidal.toml are listed in the following table
+(run on the netlists of this release, extracted blocks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (LSB)
+     - nominal
+     - sample 1
+     - sample 2
+   * - First decision, cells 1 to 14 less cell 0, in DC terms: mean
+     - 0.0002
+     - 0.0080
+     - -0.0059
+   * - the same, largest
+     - 0.0046
+     - 0.0158
+     - -0.0120
+   * - Later decisions of cell 0, threshold less the first decision's: mean
+     - 0.0075
+     - 0.0068
+     - 0.0032
+   * - the same, largest
+     - 0.0152
+     - 0.0134
+     - 0.0083
+
+A cell's first decision in DC terms is its bisected threshold less its own
+integrated-less-DC offset, as the model's decision compares them. Without
+mismatch the cells agree within 0.005 LSB, and under mismatch each cell's own
+transient moves its decision by up to 0.016 LSB against cell 0's, whose offset
+the model takes for every cell. The net threshold also moves up by 0.001 to 0.015
+LSB at the later decisions, which the model does not yet follow (doc/failures.rst,
+entry 45): the model's decisions at the later positions carry about 0.003 to
+0.008 LSB of bias at tt, above the 0.005 LSB aimed at.
 
 7 Calibration logic
 ===================

@@ -524,3 +524,20 @@ ngspice run of the schematic at typical, unless the entry names another corner.
       next attempt takes each path's windows with the cell held near the
       threshold at every decision, and measures the model's error in its own DC
       terms at the flip.
+
+46 Cell 0 read through another steering device
+==============================================
+
+:Symptom: In the first CI run of this release row cell_draw read 0.00211 LSB at
+          ss_cold sample 2 and -0.00206 LSB at sample 3, against 0.002 LSB,
+          while the other samples read -0.0016 to +0.0011 LSB.
+:Cause: The model's DC deck read cell 0 through its output steering device,
+        with its output at 0 V, and the compare deck through its dump device.
+        The two paths differ by up to 0.002 LSB under mismatch at ss_cold, so
+        the row measured the steering devices as well as the draws. A rerun
+        with both points solved to reltol 1e-6 printed the same figures.
+:Fix: The DC deck takes one more point, cell 0 at its dump at trim code 16,
+      the compare deck's state, and the row compares that. The same three
+      ss_cold samples then read -0.00017 LSB each (``signoff sim`` of the model
+      bench), the difference left being the leakage of the off drains, which
+      sit at other voltages in the two decks.
