@@ -12,7 +12,6 @@
 # the model's decision error there. Every threshold is bisected as finely as
 # the model's own (0.005 LSB). Run by make decisions, outside CI.
 
-import os
 import sys
 from pathlib import Path
 
@@ -35,13 +34,10 @@ def bisect(folder, name, header, cells, core, plan, cell):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        cells = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"decisions: {missing.args[0]} is not set", file=sys.stderr)
+    environment = model.bench_environment("decisions")
+    if environment is None:
         return 2
+    folder, header, cells, _ = environment
     core = compare.CORE.read_text()
     first = model.FIRST_DECISION
 
