@@ -188,109 +188,109 @@ the flow rows, and the project's own from compare_threshold on.
      - Bench, source, samples
    * - function_tt (uA)
      - 9.92 to 10.54
-     - 10.09 to 10.23
+     - 10.08 to 10.23
      -
      -
-     - 0.165
-     - whole, schematic, 5
+     - 0.158
+     - whole, extracted blocks, 5
    * - function (uA)
      - 9.72 to 10.74
-     - 10.09 to 10.23
-     - 10.02 to 10.17
-     - 10.15 to 10.30
-     - 0.296
-     - whole, schematic, 5
+     - 10.08 to 10.23
+     - 10.01 to 10.18
+     - 10.14 to 10.29
+     - 0.293
+     - whole, extracted blocks, 5
    * - cal_cycles
      - at most 400
      - 383.76
      - 383.76
      - 383.76
      - 16.2
-     - whole, schematic, 5
+     - whole, extracted blocks, 5
    * - dnl_trim (LSB)
      - at most 0.5
-     - 0.157 to 0.204
-     - 0.147 to 0.162
-     - 0.207 to 0.249
-     - 0.251
-     - whole, schematic, 5
+     - 0.146 to 0.184
+     - 0.123 to 0.152
+     - 0.171 to 0.205
+     - 0.295
+     - whole, extracted blocks, 5
    * - dnl_raw (LSB)
      - reported
-     - 0.76 to 1.06
-     - 0.66 to 0.96
-     - 0.86 to 1.13
+     - 0.76 to 1.15
+     - 0.66 to 1.07
+     - 0.86 to 1.21
      - stretch
-     - whole, schematic, 5
+     - whole, extracted blocks, 5
    * - inl_trim (LSB)
      - at most 1.0
-     - 0.240 to 0.600
-     - 0.221 to 0.499
-     - 0.231 to 0.484
-     - 0.400
+     - 0.186 to 0.589
+     - 0.275 to 0.497
+     - 0.173 to 0.472
+     - 0.411
      - model, model, 20
    * - inl_trim_half (LSB)
      - at most 0.5
-     - 0.240 to 0.600
-     - 0.221 to 0.499
-     - 0.231 to 0.484
+     - 0.186 to 0.589
+     - 0.275 to 0.497
+     - 0.173 to 0.472
      - missed at tt
      - model, model, 20 (stretch)
    * - inl_raw (LSB)
      - reported
-     - 0.52 to 0.99
-     - 0.45 to 1.02
-     - 0.45 to 0.98
+     - 0.49 to 0.99
+     - 0.41 to 1.02
+     - 0.46 to 0.99
      - stretch
      - model, model, 20
    * - inl_drift (LSB)
      - at most 1.0
-     - 0.272 to 0.485
-     - 0.290 to 0.511
-     - 0.285 to 0.512
-     - 0.489
+     - 0.187 to 0.609
+     - 0.275 to 0.511
+     - 0.203 to 0.680
+     - 0.320
      - model, model, 20 (stretch)
    * - model_match (LSB)
      - at most 0.25
-     - 0.0081
+     - 0.0080
      -
      -
      - 0.242
-     - match, model and schematic, nominal
+     - match, model and extracted blocks, nominal
    * - trim_spare (LSB)
      - at least 1.0
-     - 3.04 to 3.80
-     - 3.03 to 3.65
-     - 3.10 to 3.79
-     - 2.03
-     - array, schematic, 30
+     - 3.02 to 3.76
+     - 3.01 to 3.66
+     - 3.08 to 3.76
+     - 2.01
+     - array, extracted blocks, 30
    * - compliance (LSB)
      - at most 1.0
      -
-     - 0.012
+     - 0.013
      -
-     - 0.988
-     - compliance, schematic, nominal
+     - 0.987
+     - compliance, extracted blocks, nominal
    * - settle (us)
      - at most 10
-     - 2.011
-     - 2.013
-     - 2.010
-     - 7.99
-     - settle, schematic, nominal
+     - 2.021
+     - 2.028
+     - 2.018
+     - 7.97
+     - settle, extracted blocks, nominal
    * - power (uW)
      - at most 50
      - 30.6
      -
      -
      - 19.4
-     - power, schematic, nominal
+     - power, extracted blocks, nominal
    * - memory_pm (deg)
      - at least 60
-     - 89.97
-     - 89.97
-     - 89.98
-     - 30.0
-     - memory, schematic, nominal
+     - 89.96
+     - 89.95
+     - 89.96
+     - 29.9
+     - memory, extracted blocks, nominal
    * - logic_bench
      - 0 failures
      - 0
@@ -328,74 +328,88 @@ the flow rows, and the project's own from compare_threshold on.
      - flow, ff -40 C 1.95 V, 5 % derate
    * - compare_threshold (LSB)
      - -0.17 to 0.17
-     - -0.006 to 0.014
-     - -0.012 to 0.009
-     - 0.005 to 0.043
-     - 0.127
-     - compare, schematic, 5
+     - -0.060 to -0.029
+     - -0.046 to -0.015
+     - -0.070 to -0.039
+     - 0.100
+     - compare, extracted blocks, 5
    * - trim_carry (LSB)
      - -0.08 to 0.08
      - -0.042 to 0.055
-     - -0.049 to 0.050
+     - -0.049 to 0.051
      - -0.032 to 0.058
      - 0.022
-     - array, schematic, 30 (mean and 3 sigma)
+     - array, extracted blocks, 30 (mean and 3 sigma)
    * - decision_margin (LSB)
      - at least 0.04
-     - 0.0788
+     - 0.1141
      -
      -
-     - 0.039
+     - 0.074
      - model, model, nominal
+   * - cell_draw (LSB)
+     - -0.002 to 0.002
+     - -0.00028 to -0.00027
+     - -0.00017 to -0.00016
+     - -0.00057 to -0.00056
+     - 0.0014
+     - model, extracted blocks, 5
+   * - model_given_trims (LSB)
+     - at most 0.05
+     - 0.0129 to 0.0183
+     -
+     -
+     - 0.032
+     - match, model and extracted blocks, 5
    * - noise_estimate (LSB)
      - at most 0.12
-     - 0.109
-     - 0.105
-     - 0.114
-     - 0.006
-     - noise, schematic, nominal, estimate
+     - 0.1159
+     - 0.1120
+     - 0.1197
+     - 0.0003
+     - noise, extracted blocks, nominal, estimate
    * - startup (us)
      - at most 90
-     - 24.2
+     - 24.4
      - 25.9
-     - 24.9
+     - 24.3
      - 64.1
-     - startup, schematic, nominal
+     - startup, extracted blocks, nominal
    * - memory_pm_mismatch (deg)
      - at least 60
-     - 89.97
-     - 89.97
-     - 89.98
-     - 30.0
-     - memory, schematic, 5
+     - 89.96
+     - 89.95
+     - 89.96
+     - 29.9
+     - memory, extracted blocks, 5
    * - sample_switch_ron (kOhm)
      - 4 to 16
-     - 7.61 to 7.97
-     - 9.43 to 10.11
-     - 6.58 to 6.78
-     - 2.58
-     - memory, schematic, 5
+     - 7.91 to 8.14
+     - 9.79 to 10.25
+     - 6.85 to 6.98
+     - 2.85
+     - memory, extracted blocks, 5
    * - preset_switch_ron_cal (kOhm)
      - 8 to 32
-     - 15.0 to 16.2
-     - 21.4 to 24.2
-     - 11.8 to 12.3
-     - 3.79
-     - memory, schematic, 5
+     - 15.0 to 16.1
+     - 20.9 to 23.5
+     - 12.0 to 12.6
+     - 4.04
+     - memory, extracted blocks, 5
    * - preset_switch_ron_ref (kOhm)
      - 8 to 32
-     - 14.5 to 16.2
-     - 20.1 to 24.2
-     - 11.5 to 12.3
-     - 3.53
-     - memory, schematic, 5
+     - 15.1 to 16.4
+     - 21.0 to 24.3
+     - 12.1 to 12.7
+     - 4.08
+     - memory, extracted blocks, 5
    * - replica_ratio
      - 0.97 to 1.03
-     - 1.004
-     - 1.005
-     - 0.993
-     - 0.023
-     - memory, schematic, nominal
+     - 1.0002
+     - 1.0009
+     - 0.9924
+     - 0.022
+     - memory, extracted blocks, nominal
    * - main_spread (LSB)
      - at most 2.6
      - 0.20 to 0.58
@@ -403,9 +417,30 @@ the flow rows, and the project's own from compare_threshold on.
      - 0.18 to 0.53
      - 2.01
      - mains, extracted layout, 30
+   * - switch_rout (GOhm)
+     - at least 3
+     - 100.7
+     - 78.2
+     - 115.7
+     - 75.2
+     - switch_rout, extracted layout, nominal
+   * - sample_switch_ron_block (kOhm)
+     - 4 to 16
+     - 7.81 to 8.20
+     - 9.57 to 10.30
+     - 6.81 to 7.03
+     - 2.81
+     - memory_ron, extracted layout, 5
+   * - comparator_offset (mV, 3 sigma)
+     - -5 to 5
+     - -2.93 to 2.87
+     - -2.86 to 2.82
+     - -3.11 to 2.95
+     - 1.89
+     - offset, extracted layout, 30
 
 dnl_raw, inl_trim_half, inl_raw and inl_drift are stretch rows, which gate
-nothing. One of the 20 tt samples (sample 9, 0.600 LSB) misses inl_trim_half, and
+nothing. One of the 20 tt samples (0.589 LSB) misses inl_trim_half, and
 every other sample at every corner meets it. The INL after trim adds up the trim
 residuals of the cells and the binary array's own weight errors, which the
 calibration does not correct. main_spread is the row of the drawn-array
@@ -416,17 +451,19 @@ noise_estimate is an estimate, because ngspice has no periodic noise analysis. T
 noise frozen on the hold capacitor at the end of sampling and the noise integrated
 on the compare node over two cycles are each taken from .noise at fixed operating
 points, both from 1 Hz, so that the slow noise that a held trim keeps for hours is
-counted, and added in power (at tt @NOISETT@). Only the memory transistor's own
+counted, and added in power (at tt 0.079 and 0.085 LSB at 3 sigma, 0.116 LSB together). Only the memory transistor's own
 noise below 1 kHz is left out, because it enters the sample and the decision at
-most 16 us apart and cancels. The margin at ff_hot is thin (@NOISEFF@ against
+most 16 us apart and cancels. The margin at ff_hot is thin (0.1197 LSB against
 0.12 LSB); doc/failures.rst, entry 38, records the attempt that brought it under
 the line.
 
 In the same run the array bench printed the stored reference at 64.11 to 64.18 LSB
 and the extra source at 1.11 to 1.18 LSB over every corner and sample, the trim
-step at 0.251 to 0.266 LSB (largest at ff_hot), and the worst carry error over
-all 15 cells at -0.057 to +0.076 LSB. The memory bench printed the compare node
-and replica capacitances at 57.8 to 58.9 fF. The calibration takes 383.76 cycles
+step at 0.251 to 0.266 LSB, and carry_error_lsb at -0.026 to +0.051 LSB. The
+memory bench printed the compare node and replica capacitances at 113.9 to
+115.7 fF, about twice the first release's 58 fF, because the drawn switch cells,
+memory and comparator (whose input pair grew to W 16, L 2) now load both nodes.
+The calibration takes 383.76 cycles
 from the release of rst_n and cal_start at 20.25 us, against the 381 cycles of
 the sequence, because the first rising edge comes 0.75 us after the release and
 the start synchroniser takes two more edges.
@@ -453,22 +490,22 @@ block's xschem netlist, and each row simulates the block's extraction alone.
      - 96.5 x 348.7
      - 1,155 unit PMOS, 180 of them dummies
      - clean, match
-     - main_spread at most 2.6 LSB: @MAIN@
+     - main_spread at most 2.6 LSB: 0.18 to 0.59 LSB over 30 samples a corner
    * - tidal_switch
      - 17.4 x 4.6
      - 14 MOSFETs
      - clean, match
-     - switch_rout at least 3 GOhm at 0.7 V: @ROUT@
+     - switch_rout at least 3 GOhm at 0.7 V: 78.2 GOhm at ss_cold, 100.7 at tt, 115.7 at ff_hot
    * - tidal_memory
      - 70.8 x 51.2
      - 40 MOSFETs and a 44 x 44 um MIM capacitor
      - clean, match
-     - sample_switch_ron_block 4 to 16 kOhm: @RON@
+     - sample_switch_ron_block 4 to 16 kOhm: 6.81 to 10.30 kOhm over five samples a corner
    * - tidal_comparator
      - 17.8 x 25.4
      - 36 MOSFETs, 4 of them dummies
      - clean, match
-     - comparator_offset at most 5 mV at 3 sigma, 30 samples: @OFFSET@
+     - comparator_offset at most 5 mV at 3 sigma, 30 samples: at most 3.11 mV (ff_hot)
 
 The memory holds the memory transistor and its cascode beside the hold
 capacitor, the sample switch with its half-size dummy, the two preset switches
@@ -497,7 +534,22 @@ the merged netlist of the first release, which had coupling turned off.
      - Full extraction (fF)
      - Merged, with coupling (fF)
      - Merged, first release (fF)
-@CAPS@
+   * - src_m[0]
+     - 87.9
+     - 87.9
+     - 59.7
+   * - src_m[7]
+     - 85.7
+     - 85.7
+     - 54.0
+   * - src_l[0]
+     - 29.6
+     - 29.6
+     - 17.1
+   * - vbp
+     - 1810
+     - 1810
+     - 1488
 
 The memory is extracted with its junctions distributed among the devices of a
 net, because Magic otherwise gives a shorted dummy the whole diffusion of its net
@@ -579,7 +631,7 @@ from two runs of the compare deck at zero delta along the two search paths
 core's own lines in the core's order, with the trim DACs after the cell's own
 left out, so that a mismatch sample draws the same devices as in the core. Row
 cell_draw holds the difference of cell 0's current between the model's DC deck
-and the compare deck at every corner and five samples: @CELLDRAW@.
+and the compare deck at every corner and five samples: -0.00057 to -0.00016 LSB, the leakage of the off drains, which sit at other voltages in the two decks.
 
 The match bench runs the whole-circuit deck and the model on the same netlist at
 tt without mismatch and at the whole bench's five mismatch samples, and compares
@@ -601,7 +653,48 @@ end points.
      - Cells on the whole circuit's code (of 15)
      - Signed mean decision error
      - Untrimmed, all 32 codes
-@MATCH@
+   * - nominal
+     - 0.0080
+     - 0.0133
+     - 0.0133
+     - 15
+     - +0.0000
+     - 0.0196
+   * - sample 1
+     - 0.260
+     - 0.250
+     - 0.0132
+     - 14
+     - +0.0004
+     - 0.0198
+   * - sample 2
+     - 0.508
+     - 0.499
+     - 0.0183
+     - 13
+     - +0.0039
+     - 0.0239
+   * - sample 3
+     - 0.515
+     - 0.508
+     - 0.0129
+     - 13
+     - +0.0050
+     - 0.0242
+   * - sample 4
+     - 0.767
+     - 0.759
+     - 0.0177
+     - 12
+     - +0.0057
+     - 0.0244
+   * - sample 5
+     - 0.800
+     - 0.793
+     - 0.0174
+     - 12
+     - +0.0075
+     - 0.0196
 
 The boundary error of the model's own calibration under mismatch gates nothing,
 because one trim step (0.25 to 0.27 LSB) already exceeds the 0.25 LSB of
@@ -720,7 +813,7 @@ derate. The results of the CI run are listed in the following table.
    * - Die area and utilisation
      - 21,863 um2, 46 %
    * - Run time
-     - 136 s wall, 179 s CPU
+     - 133 s wall, 174 s CPU
 
 The setup slack is large because the inputs and outputs are constrained at 20 %
 of the 1 us period and the logic is shallow. rst_n is asynchronous and is held to
@@ -758,3 +851,15 @@ bus at the top edge. The layout is DRC clean in Magic and KLayout and matches it
 schematic in LVS:
 
 .. image:: tidal_array.png
+
+The other three drawn blocks, each written by ``make picture`` from its GDS
+(layout/plot_array.py): the MSB switch cell (17.4 x 4.6 um), the current memory
+with its MIM hold capacitor (70.8 x 51.2 um) and the comparator (17.8 x 25.4 um).
+Each is DRC clean in Magic and KLayout and matches its schematic in LVS in the CI
+run of section 5:
+
+.. image:: tidal_switch.png
+
+.. image:: tidal_memory.png
+
+.. image:: tidal_comparator.png

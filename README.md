@@ -72,13 +72,17 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 
 ## 6 CPU time
 
-The last CI run of this design took 16.5 min of wall time on eight cores and 125.6 min of user+sys CPU time (`time bash .ci/run` on a clean clone, SIGNOFF PASS for tidal.toml in 15.5 min and for tidal_array.toml in 0.8 min), so a two-core machine needs about 65 min. CI aims at 30 min of wall time and about 200 CPU min, which this run met. The 15 whole-circuit runs took 56.9 CPU min of it (3.3 to 4.3 min each by their run times, eight at a time) and the 61 model runs 27.9 CPU min. The CI run before it, of the same circuits and with the same figures, took 23.4 min and 174.0 CPU min. One whole-circuit run at tt without mismatch took 3.6 CPU min alone on an idle machine (`signoff sim signoff/tidal.toml whole --corner tt --samples 0`, 216.6 s of user+sys). Two CI runs of one earlier release, with the same figures, took 135.1 CPU min on an idle host and 181.6 CPU min on a shared one, so the CPU time moves by a third or more with the load on the host. On the full extraction of the drawn array one whole run took 20.7 CPU min in an earlier release, which is why the benches use the merged extraction.
+The last CI run of this design (`time bash .ci/run` with an empty HOME on a clean clone of commit 473dc33, eight cores) ended SIGN-OFF PASSED, every configuration SIGNOFF PASS and no pending rows, in 31.6 min of wall time and 228.6 min of user+sys CPU time. signoff/tidal.toml took 29.2 min of it, tidal_array.toml 0.8 min, tidal_comparator.toml 1.0 min, and tidal_memory.toml and tidal_switch.toml 0.1 min each. **This misses the CI budget of 30 min of wall time and about 200 CPU min.** The CI run before it, of the same circuits but for one more operating point in each model run, took 26.9 min and 191.0 CPU min (it failed row cell_draw, doc/failures.rst entry 46), so the host's load moves the figures by a sixth or more, and the design now sits at the budget's edge rather than inside it.
 
-The simulated whole circuit contains 899 MOSFET instances (15 trim DACs of 33, 22 switch cells of 14, the merged array of 34, bias 19, memory 20 and comparator 23) and 5 MIM capacitors, as counted in the netlist of a whole-circuit run. The drawn array holds 1,155 unit devices, 975 of them active and 180 dummies.
+Where the time goes in the last CI run, as the sum of each run folder's span (wall time of runs sharing eight cores, so an upper bound on their CPU time): 15 whole-circuit runs 86 min (at most 6.5 min each), the match bench's six runs (each a whole-circuit run and a model run at tt) 27 min, 61 model runs 55 min (about 60 s each: 22 s of operating points, 22 s of the threshold's bisection and 15 s of the two path runs), the memory bench's 18 runs 18 min and the compare bench's 15 runs 10 min. A memory run of 40 s spends about 15 s in its analyses and the rest in ngspice's expansion of the core's subcircuits and parameters, which every deck of the whole core pays once. The match bench repeats the whole bench's five tt samples; taking the model's comparison into the whole bench's own runs at tt would save about 25 CPU min, and merging the model's two path decks into one would save one core expansion a model run. Neither is done yet.
+
+`make decisions` (outside CI) took 12.4 min of wall time and 36.6 min of CPU time for tt without mismatch and two samples.
+
+The simulated whole circuit contains 932 MOSFET instances (15 trim DACs of 33, 15 MSB switch cells of 14 as extracted, 7 binary and extra switch cells of 14, the merged array of 34, bias 19, memory 40 and comparator 36 as extracted, dummies included) and 5 MIM capacitors, as counted by subcircuit in the netlist of a whole-circuit run of that CI run. The drawn array holds 1,155 unit devices, 975 of them active and 180 dummies.
 
 ## 7 Drawn blocks
 
-Four leaf blocks are drawn, each by one Magic Tcl script in layout/ that `make layout` runs, and each has a sign-off configuration of kind analog with one row on the block alone. The benches of signoff/tidal.toml simulate every drawn block from its extraction (capacitance only, coupling included), while the bias and the trim DACs are schematics and the nets between blocks keep their estimated wire loads. The drawn blocks are listed in the following table, with the results of `signoff run` on each block's configuration in the CI run of section 6.
+Four leaf blocks are drawn, each by one Magic Tcl script in layout/ that `make layout` runs, and each has a sign-off configuration of kind analog with one row on the block alone. The benches of signoff/tidal.toml simulate every drawn block from its extraction (capacitance only, coupling included), while the bias and the trim DACs are schematics and the nets between blocks keep their estimated wire loads. The drawn blocks are listed in the following table, with the results of `signoff run` on each block's configuration in the CI run of section 6 (doc/datasheet.rst, section 5.1, gives their figures).
 
 | Block            | Size (um)     | Devices                          | DRC and LVS | Row on the block alone                         | Picture                |
 |------------------|---------------|----------------------------------|-------------|------------------------------------------------|------------------------|
