@@ -121,7 +121,6 @@ def compare_core(core_text, cell=0):
         kept.append(" ".join(fields))
 
     used = [rename.get(port, port) for port in ports if not re.fullmatch(r"trim(_b)?_\d+", port)]
-    used = [port for port in used if port not in ("src_cell", "cal")]
     ports = used + [f"cell_trim_{bit}" for bit in range(TRIM_BITS)] + \
         [f"cell_trim_b_{bit}" for bit in range(TRIM_BITS)] + list(EXTRA_PORTS)
     return "\n".join([".subckt tidal_core_compare " + " ".join(ports)] + kept + [".ends"]), ports

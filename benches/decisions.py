@@ -25,11 +25,8 @@ import model  # noqa: E402
 
 def bisect(folder, name, header, cells, core, plan, cell):
     """Threshold (LSB), cell current at the dump (A) and the zero-delta windows (A) of one deck."""
-    log = model.run_ngspice(folder / f"{name}.sp", compare.deck(header, cells, core, plan, cell=cell))
-    reference, runs = compare.read_log(log, plan)
-    found = compare.threshold(runs, reference, plan)
-    if found is None:
-        raise ValueError(f"{name}: the last decision never flipped over {len(runs)} runs")
+    found, log, reference = model.bisected(folder / f"{name}.sp",
+                                           compare.deck(header, cells, core, plan, cell=cell), plan)
     return found, compare.read_cell_dc(log), compare.read_windows(log, plan), reference / compare.REFERENCE_LSB
 
 

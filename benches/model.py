@@ -136,16 +136,23 @@ def core_nodes(ports):
     return " ".join(nodes)
 
 
+def trim_lines(code, code_now=None):
+    """Alter lines that set the shared trim code, for the bits that differ from code_now."""
+    lines = []
+    for bit in range(TRIM_BITS):
+        on = (code >> bit) & 1
+        if code_now is None or on != (code_now >> bit) & 1:
+            lines.append(f"alter Vtrim_{bit} dc = {'$high' if on else '0'}")
+            lines.append(f"alter Vtrim_b_{bit} dc = {'0' if on else '$high'}")
+    return lines
+
+
 def temperature_block(temp, points, probes):
     """Operating points at one temperature; every probe current echoed at each point."""
     lines = [f"option temp = {temp:g}"]
     code_now = None
     for code, level in points:
-        for bit in range(TRIM_BITS):
-            on = (code >> bit) & 1
-            if code_now is None or on != (code_now >> bit) & 1:
-                lines.append(f"alter Vtrim_{bit} dc = {'$high' if on else '0'}")
-                lines.append(f"alter Vtrim_b_{bit} dc = {'0' if on else '$high'}")
+        lines += trim_lines(code, code_now)
         code_now = code
         if level == "cal":
             lines += ["alter Vscale dc = 1", "alter Voffset dc = 0"]
@@ -167,11 +174,7 @@ def dump_block(temp):
     Through its dump rather than its output, so that both decks read the
     cell through the same steering device.
     """
-    lines = [f"option temp = {temp:g}"]
-    for bit in range(TRIM_BITS):
-        on = (DUMP_CODE >> bit) & 1
-        lines.append(f"alter Vtrim_{bit} dc = {'$high' if on else '0'}")
-        lines.append(f"alter Vtrim_b_{bit} dc = {'0' if on else '$high'}")
+    lines = [f"option temp = {temp:g}"] + trim_lines(DUMP_CODE)
     lines += ["alter Vscale dc = 0", "alter Voffset dc = 0", "alter Von_m_0 dc = 0", "op"]
     for probe in ("probe_m0", DUMP_PROBE):
         lines.append(f"let figure = i(V{probe})")
@@ -340,13 +343,20 @@ def decision_offsets(windows, cell_current, lsb):
     return offsets
 
 
+def bisected(path, text, plan):
+    """Threshold (LSB) of the last decision of a compare deck with search, with its log and reference (A)."""
+    log = run_ngspice(path, text)
+    reference, runs = compare.read_log(log, plan)
+    found = compare.threshold(runs, reference, plan)
+    if found is None:
+        raise ValueError(f"{path.stem}: the last decision never flipped over {len(runs)} runs")
+    return found, log, reference
+
+
 def compare_runs(folder, header, cells, core):
     """Threshold (LSB) at the first decision, cell 0 at the dump (A) and the windows of both paths."""
-    log = run_ngspice(folder / "model_compare.sp", compare.deck(header, cells, core, FIRST_DECISION))
-    reference, runs = compare.read_log(log, FIRST_DECISION)
-    found = compare.threshold(runs, reference, FIRST_DECISION)
-    if found is None:
-        raise ValueError(f"the first decision never flipped over {len(runs)} runs")
+    found, log, _ = bisected(folder / "model_compare.sp", compare.deck(header, cells, core, FIRST_DECISION),
+                             FIRST_DECISION)
     cell_dc = compare.read_cell_dc(log)
 
     windows = {}
