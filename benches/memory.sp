@@ -6,27 +6,33 @@ TIDAL memory: sampling loop, switch resistance and compare node capacitance
 .include $ROOT/spice/tidal_core.spice
 
 * ----------------------------------------------------------------------
-* supply, reference and bridge arms
+* supply, reference and bridge arm
 * ----------------------------------------------------------------------
-Vdd       vdd       0 {vdd}
-Vhi       hi        0 {vdd}
-Iref      0 iref    1u
-Rref      iref 0    100Meg
-Iref_h    0 iref_h  1u
-Rref_h    iref_h 0  100Meg
-Rbridge   iout 0    50k
-Cbridge   iout 0    5p
-Rbridge_h iout_h 0  50k
-Cbridge_h iout_h 0  5p
+Vdd     vdd    0 {vdd}
+Vhi     hi     0 {vdd}
+Iref    0 iref 1u
+Rref    iref 0 100Meg
+Rbridge iout 0 50k
+Cbridge iout 0 5p
 
 * ----------------------------------------------------------------------
-* core sampling the reference: LSB array and extra source to cal
+* core controls, switched by alter between the two states
 * ----------------------------------------------------------------------
+* Sampling: LSB array and extra source to cal, memory diode-connected,
+* presets open. Hold: cell 0 to cal, reference dumped, sample switch open.
+Vsel_m0 sel_m0       0 0
+Vsel_r  sel_r        0 {vdd}
+Vsample sample       0 {vdd}
+Vpreset preset_drive 0 0
+Rpreset preset_drive preset 1k
+
+* One core serves both states in turn, because expanding it under mismatch
+* takes about 18 s. Both states therefore see the same mismatch draws.
 Xcore vdd 0 iref iout
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sel_m0
 + 0 0 0 0 0 0
-+ hi hi 0 0 q
++ sel_r sample preset 0 q
 + hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0
 + hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0
 + hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0
@@ -38,84 +44,55 @@ Xcore vdd 0 iref iout
 * comparator output into one logic input
 Cq q 0 5f
 
-* test current into the compare node, which no port reaches
-Itest 0 xcore.cal dc 0 ac 1
+* ----------------------------------------------------------------------
+* test sources on inner nodes, which no port reaches
+* ----------------------------------------------------------------------
+Itest      0 xcore.cal          dc 0 ac 1
 Itest_gate 0 xcore.xmemory.gate dc 0 ac 0
 
-* ----------------------------------------------------------------------
-* second core in the hold state: cell 0 on cal, reference dumped
-* ----------------------------------------------------------------------
-Xhold vdd 0 iref_h iout_h
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 hi
-+ 0 0 0 0 0 0
-+ 0 0 preset_h 0 q_h
-+ hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0
-+ hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0
-+ hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0 hi 0 0 0 0
-+ 0 hi hi hi hi 0 hi hi hi hi 0 hi hi hi hi 0 hi hi hi hi 0 hi hi hi hi
-+ 0 hi hi hi hi 0 hi hi hi hi 0 hi hi hi hi 0 hi hi hi hi 0 hi hi hi hi
-+ 0 hi hi hi hi 0 hi hi hi hi 0 hi hi hi hi 0 hi hi hi hi 0 hi hi hi hi
-+ tidal_core
-Cq_h q_h 0 5f
+* In hold, the held gate and both compare nodes are forced, because their
+* DC level is then set only by leakage. The gate gets its sampled level,
+* and the compare nodes get the vcmp found by a first hold operating point
+* with them at 0.9 V. A source on a node grounds it for AC, so each
+* capacitance is the node's own with the other node held.
+Vhold_gate hold_gate 0 dc 0
+Vhold_cal  hold_cal  0 dc 0.9 ac 0
+Vhold_ref  hold_ref  0 dc 0.9 ac 0
 
-* Presets start closed for the switch resistance and open before the AC
-* runs. The held gate and both compare nodes get voltage sources at the
-* levels that the first operating point finds, because in the hold state
-* their DC level is set only by leakage. A source on a node grounds it for
-* AC, so each capacitance is the node's own with the other node held.
-Vpreset_h preset_drive 0 {vdd}
-Rpreset_h preset_drive preset_h 1k
-Vgate_h   xhold.xmemory.gate 0 dc 0.7
-Vcal_h    xhold.cal 0 dc 0.9 ac 0
-Vref_h    xhold.ref 0 dc 0.9 ac 0
+* A source can't be removed between analyses, so each one reaches its node
+* through a resistor of 1e15 Ohm (open) while sampling and 1 mOhm in hold.
+Rhold_gate xcore.xmemory.gate hold_gate 1e15
+Rhold_cal  xcore.cal          hold_cal  1e15
+Rhold_ref  xcore.ref          hold_ref  1e15
 
 .control
 set num_threads=1
-save v(xcore.xmemory.gate) v(xcore.cal) v(xhold.vcmp) v(xhold.cal) v(xhold.ref) i(Vcal_h) i(Vref_h)
+save v(vdd) v(xcore.xmemory.gate) v(xcore.cal) v(xcore.ref) v(xcore.vcmp) i(Vhold_cal) i(Vhold_ref)
+
+let supply = 0
+let level_gate = 0
+let level_cmp = 0
+let c_cal_f = 0
 
 * ----------------------------------------------------------------------
-* operating points: gate and vcmp, then the switches at zero drain bias
+* sampling: held levels, sample switch and loop gain
 * ----------------------------------------------------------------------
 op
+let supply = v(vdd)
 let level_gate = v(xcore.xmemory.gate)
-let level_cmp = v(xhold.vcmp)
-set level_gate = "$&level_gate"
-set level_cmp = "$&level_cmp"
-alter Vgate_h dc = $level_gate
-alter Vcal_h dc = $level_cmp
-alter Vref_h dc = $level_cmp
-op
-let vcmp_v = v(xhold.vcmp)
-echo "vcmp_v = $&vcmp_v"
 
 * Each switch's resistance is the AC drop across it over the current that
 * only it carries at 1 Hz, so it holds on an extracted memory whose devices
-* are renumbered. The sample switch is the gate's only DC path, and the
-* presets carry all that the held compare nodes deliver to vcmp.
+* are renumbered. The sample switch is the gate's only DC path, and in hold
+* the presets carry all that the held compare nodes deliver to vcmp.
 alter @Itest[acmag] = 0
 alter @Itest_gate[acmag] = 1
 ac lin 1 1 1
 let ron_sample_kohm = real(v(xcore.xmemory.gate) - v(xcore.cal)) * 1e-3
 echo "ron_sample_kohm = $&ron_sample_kohm"
 alter @Itest_gate[acmag] = 0
-alter @Vcal_h[acmag] = 1
-ac lin 1 1 1
-let ron_preset_cal_kohm = real((v(xhold.cal) - v(xhold.vcmp)) / (0 - i(Vcal_h))) * 1e-3
-echo "ron_preset_cal_kohm = $&ron_preset_cal_kohm"
-alter @Vcal_h[acmag] = 0
-alter @Vref_h[acmag] = 1
-ac lin 1 1 1
-let ron_preset_ref_kohm = real((v(xhold.ref) - v(xhold.vcmp)) / (0 - i(Vref_h))) * 1e-3
-echo "ron_preset_ref_kohm = $&ron_preset_ref_kohm"
-alter @Vref_h[acmag] = 0
 alter @Itest[acmag] = 1
 
-* ----------------------------------------------------------------------
-* loop gain from the closed-loop response, and the compare node
-* ----------------------------------------------------------------------
-alter Vpreset_h dc = 0
-alter @Vcal_h[acmag] = 1
 ac dec 20 1 1g
 
 * The memory's drain current over the test current is T = L/(1+L), and
@@ -135,19 +112,52 @@ let pm_deg = 180 + phase_at_ugf
 let ugf_khz = ugf / 1e3
 echo "pm_deg = $&pm_deg"
 echo "ugf_khz = $&ugf_khz"
+alter @Itest[acmag] = 0
 
-* capacitance at 100 kHz from the source current, C = Im(Y)/w
-let c_cal = -imag(i(Vcal_h)) / (2 * pi * frequency)
-meas ac c_cal_f find c_cal at=100k
-set c_cal_f = "$&c_cal_f"
+* ----------------------------------------------------------------------
+* hold: compare level and preset switches
+* ----------------------------------------------------------------------
+alter Vsample dc = 0
+alter Vsel_r dc = 0
+alter Vsel_m0 dc = $&supply
+alter Vpreset dc = $&supply
+alter Vhold_gate dc = $&level_gate
+alter Rhold_gate resistance = 1e-3
+alter Rhold_cal resistance = 1e-3
+alter Rhold_ref resistance = 1e-3
 
-alter @Vcal_h[acmag] = 0
-alter @Vref_h[acmag] = 1
+op
+let level_cmp = v(xcore.vcmp)
+alter Vhold_cal dc = $&level_cmp
+alter Vhold_ref dc = $&level_cmp
+op
+let vcmp_v = v(xcore.vcmp)
+echo "vcmp_v = $&vcmp_v"
+
+alter @Vhold_cal[acmag] = 1
+ac lin 1 1 1
+let ron_preset_cal_kohm = real((v(xcore.cal) - v(xcore.vcmp)) / (0 - i(Vhold_cal))) * 1e-3
+echo "ron_preset_cal_kohm = $&ron_preset_cal_kohm"
+alter @Vhold_cal[acmag] = 0
+alter @Vhold_ref[acmag] = 1
+ac lin 1 1 1
+let ron_preset_ref_kohm = real((v(xcore.ref) - v(xcore.vcmp)) / (0 - i(Vhold_ref))) * 1e-3
+echo "ron_preset_ref_kohm = $&ron_preset_ref_kohm"
+alter @Vhold_ref[acmag] = 0
+
+* ----------------------------------------------------------------------
+* hold: compare and replica node capacitance, presets open
+* ----------------------------------------------------------------------
+* C = Im(Y)/w at 100 kHz, from the forcing source's current
+alter Vpreset dc = 0
+alter @Vhold_cal[acmag] = 1
 ac lin 1 100k 100k
-let c_ref = -imag(i(Vref_h)) / (2 * pi * frequency)
-let c_ref_f = c_ref
+let c_cal_f = real(-imag(i(Vhold_cal)) / (2 * pi * frequency))
+alter @Vhold_cal[acmag] = 0
+alter @Vhold_ref[acmag] = 1
+ac lin 1 100k 100k
+let c_ref_f = real(-imag(i(Vhold_ref)) / (2 * pi * frequency))
 
-let c_cal_f = $c_cal_f
 let c_cal_ff = c_cal_f * 1e15
 let c_ref_ff = c_ref_f * 1e15
 let c_ratio = c_ref_f / c_cal_f
