@@ -108,9 +108,9 @@ def control_sources(ports):
         trim = re.fullmatch(r"trim(_b)?_(\d+)", port)
         if port in ("vdd", "vss", "iref", "iout", "q") or trim:
             continue
-        if re.fullmatch(r"on_m_\d+|on_l_\d|sel_r|sample", port):
+        if re.fullmatch(r"on_m_\d+|on_l_\d|sel_r|sample|strobe", port):
             level = "{vdd}"
-        elif re.fullmatch(r"sel_m_\d+|preset|strobe", port):
+        elif re.fullmatch(r"sel_m_\d+|preset", port):
             level = "0"
         else:
             raise ValueError(f"core port {port} has no bench level")
@@ -120,6 +120,12 @@ def control_sources(ports):
         lines.append(f"Vtrim_b_{bit} trim_b_code_{bit} 0 {{vdd}}")
     lines.append("Vscale  scale  0 1")
     lines.append("Voffset offset 0 0")
+
+    # No probe reaches the compare path, so the replica node is held and the
+    # comparator is left deciding. Floating, the node and the StrongARM's
+    # tail are set by leakage alone, and each operating point took twice as
+    # long in gmin stepping.
+    lines.append("Vhold_ref xcore.ref 0 {vdd/2}")
     return lines
 
 
