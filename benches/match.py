@@ -35,7 +35,7 @@ def read_whole(log):
     """{label: {code: current}} from the transfer lines of a whole run."""
     if VOIDED.search(log):
         raise ValueError(f"the whole run was voided: {VOIDED.search(log).group(0)}")
-    transfers = linearity.transfer_lines(log, ("trim", "raw"), "match_whole.log")
+    transfers = linearity.transfer_lines(log, ("trim", "raw"), "run.log")
     for label, points in transfers.items():
         missing = [code for code in BOUNDARY + (1023,) if code not in points]
         if missing:
@@ -121,6 +121,49 @@ def worst(differences):
     return linearity.worst(list(differences.values()))
 
 
+def run_whole(folder, header, cells):
+    """The whole-circuit run of this sample: its log, transfers {label: {code: current}} and trims."""
+    log = model.run_ngspice(folder / "run.sp", whole_deck(header, cells))
+    return log, read_whole(log), read_trims(log)
+
+
+def comparison(folder, header, cells, temp, whole, whole_trims, prefix=""):
+    """Figure lines of the model of this sample against its whole run, names led by prefix."""
+    files, figures = model.characterise(folder, header, cells, temp)
+    (folder / GIVEN).write_text("".join(f"{whole_trims[k]}\n" for k in range(model.CELLS)))
+    transfers, trims, closest = model.run_model(folder, files, given=GIVEN)
+    modelled = {label: dict(zip(codes.tolist(), values.tolist()))
+                for label, (codes, values) in transfers.items()}
+
+    off = sorted(set(whole["trim"]) - set(BOUNDARY))
+    boundary = errors(whole["trim"], modelled["trim"], BOUNDARY)
+    off_boundary = errors(whole["trim"], modelled["trim"], off)
+    given = errors(whole["trim"], modelled["given"], sorted(whole["trim"]))
+    raw = errors(whole["raw"], modelled["raw"], sorted(whole["raw"]))
+    decided = decision_errors(read_parameters((folder / files["corner"]).read_text()), whole_trims)
+    agree = sum(trims[k] == whole_trims[k] for k in range(model.CELLS))
+
+    lines = [
+        f"{prefix}error_lsb = {worst(boundary):.4f}",
+        f"{prefix}off_boundary_error_lsb = {worst(off_boundary):.4f}",
+        f"{prefix}given_error_lsb = {worst(given):.4f}",
+        f"{prefix}raw_error_lsb = {worst(raw):.4f}",
+        f"{prefix}cells_agree = {agree}",
+        f"{prefix}decision_error_mean_lsb = {sum(decided.values()) / len(decided):+.5f}",
+        f"{prefix}closest_decision_lsb = {closest:.4f}",
+        f"{prefix}threshold_lsb = {figures['threshold_lsb']:.4f}",
+        f"{prefix}fullscale_model_ua = {modelled['trim'][1023] * 1e6:.4f}",
+        "# trim codes, model   " + " ".join(f"{trims[k]:2d}" for k in range(model.CELLS)),
+        "# trim codes, whole   " + " ".join(f"{whole_trims[k]:2d}" for k in range(model.CELLS)),
+        "# decision error (LSB) " + " ".join(f"{decided[k]:+.3f}" for k in range(model.CELLS)),
+    ]
+    for code in sorted(whole["trim"]):
+        difference = (boundary | off_boundary)[code]
+        lines.append(f"# code {code:4d} whole {whole['trim'][code]:.6e} model {modelled['trim'][code]:.6e} "
+                     f"difference {difference:+.4f} LSB, with the whole run's trims {given[code]:+.4f} LSB")
+    return lines
+
+
 def main():
     environment = model.bench_environment("match")
     if environment is None:
@@ -128,45 +171,14 @@ def main():
     folder, header, cells, temp = environment
 
     try:
-        files, figures = model.characterise(folder, header, cells, temp)
-
-        log = model.run_ngspice(folder / "match_whole.sp", whole_deck(header, cells))
-        whole = read_whole(log)
-        whole_trims = read_trims(log)
-        (folder / GIVEN).write_text("".join(f"{whole_trims[k]}\n" for k in range(model.CELLS)))
-
-        transfers, trims, closest = model.run_model(folder, files, given=GIVEN)
-        modelled = {label: dict(zip(codes.tolist(), values.tolist()))
-                    for label, (codes, values) in transfers.items()}
-
-        off = sorted(set(whole["trim"]) - set(BOUNDARY))
-        boundary = errors(whole["trim"], modelled["trim"], BOUNDARY)
-        off_boundary = errors(whole["trim"], modelled["trim"], off)
-        given = errors(whole["trim"], modelled["given"], sorted(whole["trim"]))
-        raw = errors(whole["raw"], modelled["raw"], sorted(whole["raw"]))
-        decided = decision_errors(read_parameters((folder / files["corner"]).read_text()), whole_trims)
+        _, whole, whole_trims = run_whole(folder, header, cells)
+        lines = comparison(folder, header, cells, temp, whole, whole_trims)
     except (OSError, ValueError, KeyError) as error:
         print(f"match: {error}", file=sys.stderr)
         return 1
 
-    agree = sum(trims[k] == whole_trims[k] for k in range(model.CELLS))
-    print(f"error_lsb = {worst(boundary):.4f}")
-    print(f"off_boundary_error_lsb = {worst(off_boundary):.4f}")
-    print(f"given_error_lsb = {worst(given):.4f}")
-    print(f"raw_error_lsb = {worst(raw):.4f}")
-    print(f"cells_agree = {agree}")
-    print(f"decision_error_mean_lsb = {sum(decided.values()) / len(decided):+.5f}")
-    print(f"closest_decision_lsb = {closest:.4f}")
-    print(f"threshold_lsb = {figures['threshold_lsb']:.4f}")
     print(f"fullscale_whole_ua = {whole['trim'][1023] * 1e6:.4f}")
-    print(f"fullscale_model_ua = {modelled['trim'][1023] * 1e6:.4f}")
-    print("# trim codes, model   " + " ".join(f"{trims[k]:2d}" for k in range(model.CELLS)))
-    print("# trim codes, whole   " + " ".join(f"{whole_trims[k]:2d}" for k in range(model.CELLS)))
-    print("# decision error (LSB) " + " ".join(f"{decided[k]:+.3f}" for k in range(model.CELLS)))
-    for code in sorted(whole["trim"]):
-        difference = (boundary | off_boundary)[code]
-        print(f"# code {code:4d} whole {whole['trim'][code]:.6e} model {modelled['trim'][code]:.6e} "
-              f"difference {difference:+.4f} LSB, with the whole run's trims {given[code]:+.4f} LSB")
+    print("\n".join(lines))
     return 0
 
 

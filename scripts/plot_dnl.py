@@ -14,7 +14,6 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import linearity  # noqa: E402
-import whole_post  # noqa: E402
 
 
 def main(argv=None):
@@ -28,7 +27,7 @@ def main(argv=None):
     edges = np.arange(1, 16) * 64
 
     for index, log in enumerate(args.logs):
-        transfers = whole_post.read_log(Path(log))
+        transfers = linearity.transfer_lines(Path(log).read_text(), ("trim", "raw"), log)
         for label, style in (("raw", ":"), ("trim", "-")):
             points = transfers[label]
             if not points:
