@@ -3,6 +3,7 @@
 # whole.py  whole-circuit run, its DNL and the model of its sample
 # ==============================================================================
 
+import math
 import os
 import re
 import sys
@@ -31,6 +32,8 @@ def deck_figures(log):
         if len(values) != 1:
             raise ValueError(f"the whole run printed {len(values)} {name} lines, not one")
         found[name] = float(values[0])
+        if not math.isfinite(found[name]):
+            raise ValueError(f"the whole run printed {name} = {values[0]}")
     return found
 
 

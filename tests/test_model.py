@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_model.py    Tests of the model and match bench scripts
+# test_model.py    Tests of the model, match and whole bench scripts
 # ----------------------------------------------------------------------------
 
 import sys
@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import match  # noqa: E402
 import model  # noqa: E402
+import whole  # noqa: E402
 
 CORE = (ROOT / "spice" / "tidal_core.spice").read_text()
 OFFSETS = {index: 0.001 * index for index in range(10)}
@@ -232,3 +233,20 @@ def test_decision_error_signs_a_model_that_reads_the_cell_high_or_low():
 
 def decision_errors(parameters, code):
     return match.decision_errors(parameters, {0: code})[0]
+
+
+# ----------------------------------------------------------------------------
+# Whole bench
+# ----------------------------------------------------------------------------
+def test_deck_figures_reads_each_figure_once():
+    log = "cal_cycles = 383.756\nnoise\nfullscale_ua = 10.0777\n"
+    assert whole.deck_figures(log) == {"cal_cycles": pytest.approx(383.756), "fullscale_ua": pytest.approx(10.0777)}
+
+
+@pytest.mark.parametrize("log", ["cal_cycles = 383.756\n",
+                                 "cal_cycles = 383.756\nfullscale_ua = 10.1\nfullscale_ua = 10.2\n",
+                                 "cal_cycles = 383.756\nfullscale_ua = nan10\n",
+                                 "cal_cycles = nan\nfullscale_ua = 10.1\n"])
+def test_deck_figures_fails_on_a_missing_repeated_or_garbled_figure(log):
+    with pytest.raises(ValueError):
+        whole.deck_figures(log)
