@@ -633,9 +633,10 @@ left out, so that a mismatch sample draws the same devices as in the core. Row
 cell_draw holds the difference of cell 0's current between the model's DC deck
 and the compare deck at every corner and five samples: -0.00057 to -0.00016 LSB, the leakage of the off drains, which sit at other voltages in the two decks.
 
-The match bench runs the whole-circuit deck and the model on the same netlist at
-tt without mismatch and at the whole bench's five mismatch samples, and compares
-the calibrated transfer at the 32 codes of the pattern (k x 64 and k x 64 - 1).
+At tt the whole bench also runs the model of each of its five mismatch samples on
+the same netlist, and the match bench runs the whole-circuit deck and the model
+without mismatch (row model_match). Both compare the calibrated transfer at the
+32 codes of the pattern (k x 64 and k x 64 - 1).
 The whole circuit prints each cell's trim code at cal_done, read from the logic.
 Besides its own calibration, the model is also given the whole circuit's trim
 codes, which separates the model's currents from its decisions. The results of
@@ -744,7 +745,16 @@ transient moves its decision by up to 0.016 LSB against cell 0's, whose offset
 the model takes for every cell. The net threshold also moves up by 0.001 to 0.015
 LSB at the later decisions, which the model does not yet follow (doc/failures.rst,
 entry 45): the model's decisions at the later positions carry about 0.003 to
-0.008 LSB of bias at tt, above the 0.005 LSB aimed at.
+0.008 LSB of bias at tt, above the 0.005 LSB aimed at, and the whole bench's
+signed mean decision error reads +0.0004 to +0.0075 LSB (signoff/pending). The
+figures in this table leave out the error of the model's zero-delta window
+offsets themselves. A second attempt took the flips in the model's own DC terms,
+where those offsets read up to +0.113 LSB from the compare deck's flips (code
+24), and took new offsets from runs that hold the cell near its threshold at
+every decision; they agreed with the compare deck's flips within 0.019 LSB, but
+the model's own trims then agreed with the whole circuit at fewer cells (10 to 13
+of 15 against 12 to 14), so the compare deck and the whole circuit do not decide
+alike at the later positions and the change was taken out.
 
 7 Calibration logic
 ===================

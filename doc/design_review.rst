@@ -317,13 +317,16 @@ DR24 to DR26 concern the tracking pass, which is not built yet.
      - The model takes, for each decision, the integrated less the DC cell
        current from two zero-delta runs of the compare deck along the two search
        paths (the bit above kept or cleared), indexed by the bit under test and
-       the bit above it. The match bench gives the model the whole circuit's own
-       trims, counts the cells whose own trims agree, and prints the signed mean
-       decision error. The whole bench prints every cell's trim at cal_done.
-     - Match bench at tt nominal and at five samples, project row
-       model_given_trims (at most 0.05 LSB); the cell counts and decision errors
-       are recorded in the datasheet, beside the per-cell and per-decision
-       thresholds of ``make decisions`` (outside CI).
+       the bit above it. At tt the whole bench runs the model of each of its
+       samples, gives it the whole circuit's own trims, counts the cells whose
+       own trims agree, and prints the signed mean decision error. The whole
+       bench prints every cell's trim at cal_done.
+     - Whole bench at tt at five samples, project row model_given_trims (at
+       most 0.05 LSB), and the match bench at tt nominal (row model_match); the
+       cell counts and decision errors are recorded in the datasheet, beside the
+       per-cell and per-decision thresholds of ``make decisions`` (outside CI).
+       The decision bias above 0.005 LSB stays in signoff/pending
+       (doc/failures.rst, entry 45, attempt 2 of 3).
    * - DR21
      - The compare deck left out trim DACs 1 to 14, so every later device drew
        another mismatch than in the core.

@@ -514,16 +514,36 @@ ngspice run of the schematic at typical, unless the entry names another corner.
           without mismatch, 0.0068 and 0.0032 LSB at samples 1 and 2), where
           the model takes it as equal. The largest moves are at codes 12, 14
           and 15 of the downward path and at code 24 of the upward one.
-:Cause: Not found yet. The moves do not grow with the time since the hold, so
-        the memory's droop is not their cause; they change with the code and
-        the delta that brings the cell to the threshold. The model's window
-        offsets are also taken where the node runs away from the threshold
-        (zero delta), so their own error is not yet measured.
-:Fix: Open (attempt 1 of 3). The model's decisions at the later positions carry
-      up to about 0.0075 LSB of bias at tt, above the 0.005 LSB aimed at. The
-      next attempt takes each path's windows with the cell held near the
-      threshold at every decision, and measures the model's error in its own DC
-      terms at the flip.
+:Cause: Not found. A second look (attempt 2) took the flips in the model's own DC
+        terms, the cell's DC current at the code plus the share of the delta
+        that reaches its drains (0.9968 at tt). Against the compare deck's
+        bisected flips the zero-delta window offsets then read +0.113 LSB at
+        code 24 and +0.050 LSB at code 20 (mean of the eight later decisions
+        +0.018 LSB, tt without mismatch), because in those runs the compare
+        node runs away at every decision but the first. The whole circuit,
+        though, agrees with those offsets better than with the compare deck's
+        flips (below), so the compare deck and the whole circuit do not decide
+        alike at the later positions, by up to about 0.05 LSB. A largest time
+        step of 500 ns, the whole deck's, instead of the compare deck's 100 ns
+        moved the compare deck's flips at codes 24 and 20 by at most 0.006
+        LSB, so the time step is not the difference. Still untested are the
+        trim bits' drive (the logic's bridges against PWL sources through
+        1 kOhm) and the states of the other cells and the binary array.
+:Fix: Open (attempt 2 of 3). The second attempt held the cell near its
+      threshold at every decision of each path run and placed each flip by the
+      compare node's distance from its level at the first decision's flip over
+      its slope there. Against the compare deck's bisection (``make
+      decisions``, tt without mismatch and four samples) the later decisions
+      then read -0.005 to -0.012 LSB on the mean and at most -0.019 LSB. On the
+      whole bench's five tt samples, however, the model's own trims agreed with
+      the whole circuit at 10 to 13 cells of 15 against 12 to 14 before, with a
+      signed mean decision error of +0.0016 to +0.0090 LSB against +0.0004 to
+      +0.0075 LSB, every disagreeing cell a code below the whole circuit's. The
+      change was taken out and the model keeps the zero-delta offsets. The
+      residual bias stays in signoff/pending. The third attempt would run the
+      compare deck with the whole circuit's drive of the trim bits and states
+      of the other sources, and take the decision offsets from the whole
+      circuit's own decisions where they differ.
 
 46 Cell 0 read through another steering device
 ==============================================
@@ -541,3 +561,23 @@ ngspice run of the schematic at typical, unless the entry names another corner.
       ss_cold samples then read -0.00017 LSB each (``signoff sim`` of the model
       bench), the difference left being the leakage of the off drains, which
       sit at other voltages in the two decks.
+
+47 CI over its time budget
+==========================
+
+:Symptom: The CI run of the release before took 31.6 min of wall time and 228.6
+          CPU min on eight cores, and 44.8 min on the machine that landed it,
+          against the budget of 30 min and about 200 CPU min.
+:Cause: Three benches paid twice. The match bench repeated the whole bench's
+        five typical samples (about 33 CPU min), the memory bench held a
+        second copy of the core for its hold states (about 5 CPU min a
+        corner), and in the model's source deck the replica node and the
+        StrongARM's tail floated, set by leakage alone, so 20 of its 26
+        operating points went through gmin stepping (44 s a run, 61 runs).
+:Fix: The whole bench runs the model of each typical sample beside its own run,
+      and the match bench keeps the locked case without mismatch. The memory
+      bench holds the states on its one core through alter lines and forcing
+      sources of 1e15 Ohm that drop to 1 mOhm. The source deck holds the
+      replica node at vdd/2 and leaves the comparator deciding, which no probe
+      reaches: 21 s a run, with every figure of the model unchanged to the
+      printed digit at tt.
