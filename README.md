@@ -105,8 +105,8 @@ The repository is organised as shown in the following table.
 | layout/   | Magic scripts of the drawn blocks, their extraction and picture script |
 | spice/    | hand-written SPICE of the core and the top level                 |
 | rtl/      | SystemVerilog calibration logic, its d_cosim wrapper and the real-number model of the core |
-| benches/  | ngspice benches, the whole-deck generator, the model, match, compare and noise benches, crossing corners |
-| scripts/  | Python post-processing (linearity, whole-bench figures) and plot scripts |
+| benches/  | ngspice benches, the whole-deck generator, the whole, model, match, compare, noise and decisions benches, crossing corners |
+| scripts/  | Python post-processing (linearity) and plot scripts                |
 | tests/    | pytest tests, RTL testbenches, test cases and planted faults     |
 | signoff/  | sign-off configurations, locked limits and pending list          |
 | flow/     | OpenROAD flow configuration, constraints and script of the calibration logic |
