@@ -391,17 +391,17 @@ the flow rows, and the project's own from compare_threshold on.
      - memory, extracted blocks, 5
    * - preset_switch_ron_cal (kOhm)
      - 8 to 32
-     - 15.0 to 16.1
-     - 20.9 to 23.5
-     - 12.0 to 12.6
-     - 4.04
+     - 15.2 to 16.2
+     - 21.1 to 23.6
+     - 12.1 to 12.6
+     - 4.10
      - memory, extracted blocks, 5
    * - preset_switch_ron_ref (kOhm)
      - 8 to 32
-     - 15.1 to 16.4
-     - 21.0 to 24.3
-     - 12.1 to 12.7
-     - 4.08
+     - 15.2 to 16.1
+     - 21.2 to 23.5
+     - 12.1 to 12.6
+     - 4.11
      - memory, extracted blocks, 5
    * - replica_ratio
      - 0.97 to 1.03
@@ -460,7 +460,7 @@ the line.
 In the same run the array bench printed the stored reference at 64.11 to 64.18 LSB
 and the extra source at 1.11 to 1.18 LSB over every corner and sample, the trim
 step at 0.251 to 0.266 LSB, and carry_error_lsb at -0.026 to +0.051 LSB. The
-memory bench printed the compare node and replica capacitances at 113.9 to
+memory bench printed the compare node and replica capacitances at 113.8 to
 115.7 fF, about twice the first release's 58 fF, because the drawn switch cells,
 memory and comparator (whose input pair grew to W 16, L 2) now load both nodes.
 The calibration takes 383.76 cycles

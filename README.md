@@ -41,7 +41,7 @@ iref --> tidal_bias --> vbp, vbc
 
 The datasheet, doc/datasheet.rst, holds the pins, the operating conditions, the calibration sequence, the results at every corner with the range over the mismatch samples, the real-number model and its match with the transistors, the calibration logic with its bench and flow, and the plots. Its figures come from the CI run of this design (`bash .ci/run` on a clean clone), and each names the bench that made it and whether it comes from the model, the schematic or the extracted layout.
 
-In that run both configurations ended SIGNOFF PASS with signoff/pending empty. After calibration the whole circuit at the three corners, five mismatch samples each, gave a full scale of 10.02 to 10.30 uA and an MSB-transition DNL of at most 0.249 LSB (limit 0.5 LSB). The model gave an INL after trim of at most 0.600 LSB over all 1024 codes and 20 samples a corner (limit 1.0 LSB), and it matched the whole circuit at the 16 MSB-boundary codes within 0.0081 LSB at typical (limit 0.25 LSB). The four planted faults were each caught. The design review and its findings are in doc/design_review.rst, the design failures met on the way in doc/failures.rst, and the crossings of the corner ranges, run outside CI with `make crossings`, in doc/crossings.rst.
+In that run every configuration ended SIGNOFF PASS, and signoff/pending holds one row of the project's own: the model's decisions still carry more bias than the 0.005 LSB aimed at (doc/failures.rst, entry 45). After calibration the whole circuit at the three corners, five mismatch samples each, gave a full scale of 10.01 to 10.29 uA and an MSB-transition DNL of at most 0.205 LSB (limit 0.5 LSB), on the extracted blocks. The model gave an INL after trim of at most 0.589 LSB over all 1024 codes and 20 samples a corner (limit 1.0 LSB), and it matched the whole circuit at the 16 MSB-boundary codes within 0.0080 LSB at typical (limit 0.25 LSB). The four planted faults were each caught. The design review and its findings are in doc/design_review.rst, the design failures met on the way in doc/failures.rst, and the crossings of the corner ranges, run outside CI with `make crossings`, in doc/crossings.rst.
 
 ## 4 Getting started
 
@@ -72,11 +72,13 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 
 ## 6 CPU time
 
-The last CI run of this design (`time bash .ci/run` with an empty HOME on a clean clone of commit 473dc33, eight cores) ended SIGN-OFF PASSED, every configuration SIGNOFF PASS and no pending rows, in 31.6 min of wall time and 228.6 min of user+sys CPU time. signoff/tidal.toml took 29.2 min of it, tidal_array.toml 0.8 min, tidal_comparator.toml 1.0 min, and tidal_memory.toml and tidal_switch.toml 0.1 min each. **This misses the CI budget of 30 min of wall time and about 200 CPU min.** The CI run before it, of the same circuits but for one more operating point in each model run, took 26.9 min and 191.0 CPU min (it failed row cell_draw, doc/failures.rst entry 46), so the host's load moves the figures by a sixth or more, and the design now sits at the budget's edge rather than inside it.
+The last CI run of this design (`time bash .ci/run` with an empty HOME on a clean clone of commit 7fe69bd, eight cores) ended SIGN-OFF PASSED, every configuration SIGNOFF PASS, in 31.5 min of wall time and 227.0 min of user+sys CPU time (`time`: 223.6 min user, 3.4 min sys). signoff/tidal.toml took 29.4 min of it, tidal_array.toml 0.7 min, tidal_comparator.toml 1.1 min, and tidal_memory.toml and tidal_switch.toml 0.1 min each. **This misses the CI budget of 30 min of wall time and about 200 CPU min**, by 5 % and 14 %. The CI run of the release before took 31.6 min and 228.6 CPU min on another machine.
 
-Where the time goes in the last CI run, as the sum of each run folder's span (wall time of runs sharing eight cores, so an upper bound on their CPU time): 15 whole-circuit runs 86 min (at most 6.5 min each), the match bench's six runs (each a whole-circuit run and a model run at tt) 27 min, 61 model runs 55 min (about 60 s each: 22 s of operating points, 22 s of the threshold's bisection and 15 s of the two path runs), the memory bench's 18 runs 18 min and the compare bench's 15 runs 10 min. A memory run of 40 s spends about 15 s in its analyses and the rest in ngspice's expansion of the core's subcircuits and parameters, which every deck of the whole core pays once. The match bench repeats the whole bench's five tt samples; taking the model's comparison into the whole bench's own runs at tt would save about 25 CPU min, and merging the model's two path decks into one would save one core expansion a model run. Neither is done yet.
+Where the time goes in that run, as the sum of each run folder's span (wall time of runs that share eight cores, so close to their CPU time): 15 whole-circuit runs 108 min (6.6 to 7.3 min each at ss_cold and ff_hot; 8.3 min on average at tt, where each run also takes the model of its own sample), 61 model runs 68 min (about 67 s each), 90 array runs 12 min, the compare bench's 15 runs 10.5 min, the match bench's one run 5.2 min, the memory bench's 18 runs 4.6 min, the flow 2.3 min and the three faults about 1 min of wall time. Eight runs at once cost more CPU time than one alone: the ff_hot sample 1 whole run took 4.5 min of CPU time by itself on the same machine against 7.1 min in CI, of which 200 of 268 s were ngspice's device loads over 82,482 Newton iterations at 22,496 time points (3,868 of them rejected) for 608.75 us.
 
-`make decisions` (outside CI) took 12.4 min of wall time and 36.6 min of CPU time for tt without mismatch and two samples.
+This release took three costs out: the match bench no longer repeats the whole bench's five tt samples (about 33 CPU min: five whole runs and their model runs), the memory bench holds its hold states on the core of its sampling run instead of a second core (6 runs at tt: 7.4 to 1.8 CPU min), and the model's source deck holds the replica node so that its operating points need no gmin stepping (44 to 21 s a run in a test of the deck alone; 23.7 s on average in CI). The CI total did not fall with them. The CI machine ran the unchanged decks more slowly than the one that ran the release before (the model's compare and path decks took 25.0 and 16.4 s a run against 22 and 15 s), and the same commit was not run on both, so how much of the difference is the machine is not known. The same whole run with trtol 15 or 30 on its .options line took the same 22,496 time points, so the next cut is sought in the whole deck's events, which break the time step at every clock edge and every bridge ramp, or in fewer runs.
+
+`make decisions` (outside CI) took 12.4 min of wall time and 36.6 min of CPU time for tt without mismatch and two samples, in its run for the release before.
 
 The simulated whole circuit contains 932 MOSFET instances (15 trim DACs of 33, 15 MSB switch cells of 14 as extracted, 7 binary and extra switch cells of 14, the merged array of 34, bias 19, memory 40 and comparator 36 as extracted, dummies included) and 5 MIM capacitors, as counted by subcircuit in the netlist of a whole-circuit run of that CI run. The drawn array holds 1,155 unit devices, 975 of them active and 180 dummies.
 
