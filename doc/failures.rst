@@ -527,11 +527,12 @@ ngspice run of the schematic at typical, unless the entry names another corner.
         step of 500 ns, the whole deck's, instead of the compare deck's 100 ns
         moved the compare deck's flips at codes 24 and 20 by at most 0.006
         LSB, the whole deck's reltol of 1e-3 instead of 1e-4 moved the flip at
-        code 20 by 0.006 LSB, and q's 5 fF load taken off moved it by less
-        than the bisection's step, so none of these is the difference. Still
-        untested are the trim bits' drive (the logic's bridges against PWL
-        sources through 1 kOhm) and the states of the other cells and the
-        binary array.
+        code 20 by 0.006 LSB, every control driven through 1 Ohm with 10 ns
+        edges, as the logic's bridges drive them, instead of through 1 kOhm
+        with 5 ns edges moved it by 0.004 LSB, and q's 5 fF load taken off
+        moved it by less than the bisection's step, so none of these is the
+        difference. Still untested are the states of the other cells and the
+        binary array, and the whole circuit's bias as it settles.
 :Fix: Open (attempt 2 of 3). The second attempt held the cell near its
       threshold at every decision of each path run and placed each flip by the
       compare node's distance from its level at the first decision's flip over
