@@ -26,8 +26,9 @@ Vsample sample       0 {vdd}
 Vpreset preset_drive 0 0
 Rpreset preset_drive preset 1k
 
-* One core serves both states in turn, because expanding it under mismatch
-* takes about 18 s. Both states therefore see the same mismatch draws.
+* One core serves both states in turn: with a second core in the deck every
+* analysis solved both (6 runs at tt took 7.4 CPU min, against 1.8 now).
+* Both states therefore see the same mismatch draws.
 Xcore vdd 0 iref iout
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sel_m0
