@@ -156,8 +156,8 @@ trim_spare), so no cell of the 30 samples a corner reaches either end.
 =========
 
 The results of the CI run of this design are listed in the following table
-(``bash .ci/run`` on a clean clone, which runs ``signoff run`` on every
-configuration in signoff/). Each figure is the range over the fixed-seed mismatch
+(``bash .ci/run`` on a clean clone of commit 7fe69bd, which runs ``signoff run``
+on every configuration in signoff/). Each figure is the range over the fixed-seed mismatch
 samples of that run at each corner, and "nominal" marks a row simulated without
 mismatch. The last column names the bench that made the figure, what it simulated
 and the sample count. In every bench of tidal.toml the four drawn blocks (the unit
