@@ -72,7 +72,7 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 
 ## 6 CPU time
 
-The last CI run of this design (`time bash .ci/run` with an empty HOME on a clean clone of commit 7fe69bd, eight cores) ended SIGN-OFF PASSED, every configuration SIGNOFF PASS, in 31.5 min of wall time and 227.0 min of user+sys CPU time (`time`: 223.6 min user, 3.4 min sys). signoff/tidal.toml took 29.4 min of it, tidal_array.toml 0.7 min, tidal_comparator.toml 1.1 min, and tidal_memory.toml and tidal_switch.toml 0.1 min each. **This misses the CI budget of 30 min of wall time and about 200 CPU min**, by 5 % and 14 %. A second CI run on the same machine, of commit c354144, which changes only the README, the docs and signoff/pending, also ended SIGN-OFF PASSED, in 34.5 min and 243.8 CPU min (signoff/tidal.toml 32.0 min), and a third, of commit 8398f2f, which changes only a comment of the memory bench and the datasheet's text, in 37.8 min and 268.7 CPU min (signoff/tidal.toml 35.1 min), so one machine moved the figures by up to a sixth between runs of the same circuits and benches. The CI run of the release before took 31.6 min and 228.6 CPU min on another machine.
+The last CI run of this design (`time bash .ci/run` with an empty HOME on a clean clone of commit 7fe69bd, eight cores) ended SIGN-OFF PASSED, every configuration SIGNOFF PASS, in 31.5 min of wall time and 227.0 min of user+sys CPU time (`time`: 223.6 min user, 3.4 min sys). signoff/tidal.toml took 29.4 min of it, tidal_array.toml 0.7 min, tidal_comparator.toml 1.1 min, and tidal_memory.toml and tidal_switch.toml 0.1 min each. **This misses the CI budget of 30 min of wall time and about 200 CPU min**, by 5 % and 14 %. A second CI run on the same machine, of commit c354144, which changes only the README, the docs and signoff/pending, also ended SIGN-OFF PASSED, in 34.5 min and 243.8 CPU min (signoff/tidal.toml 32.0 min), and a third, of commit 8398f2f, which adds to it only text in the README, doc/failures.rst and signoff/pending and a comment of the memory bench, in 37.8 min and 268.7 CPU min (signoff/tidal.toml 35.1 min), so one machine moved the figures by up to a sixth between runs of the same circuits and benches. The CI run of the release before took 31.6 min and 228.6 CPU min on another machine.
 
 Where the time goes in that run, as the sum of each run folder's span (wall time of runs that share eight cores, so close to their CPU time): 15 whole-circuit runs 108 min (6.6 to 7.3 min each at ss_cold and ff_hot; 8.3 min on average at tt, where each run also takes the model of its own sample), 61 model runs 68 min (about 67 s each), 90 array runs 12 min, the compare bench's 15 runs 10.5 min, the match bench's one run 5.2 min, the memory bench's 18 runs 4.6 min, the flow 2.3 min and the three faults about 1 min of wall time. Eight runs at once cost more CPU time than one alone: the ff_hot sample 1 whole run took 4.5 min of CPU time by itself on the same machine against 7.1 min in CI, of which 200 of 268 s were ngspice's device loads over 82,482 Newton iterations at 22,496 time points (3,868 of them rejected) for 608.75 us.
 
