@@ -25,22 +25,40 @@ RESOLUTION    = 0.02
 EDGE_US       = 0.005
 
 
+# The end of the search of the cell before (us): hold, swap and preset, two
+# cycles of integration, the strobe, then the reference back on the compare
+# node with the memory sampling from the falling edge after the strobe.
+PRELUDE_US = 4.0
+PRELUDE    = {"sample": (0.5, 3.5), "sel_r": (0.5, 3.5), "sel_cell": (0.5, 3.5),
+              "preset": (0.5, 1.0), "strobe": (3.0, 3.5)}
+
+
 class Plan:
     """Decision sequence and search of one compare deck.
 
     Times follow the logic on a 1 MHz clock (us): sample opens on a rising
     edge, the swap and every trim change fall on a falling edge.
+
+    With after_search, the deck opens with the end of the search of the cell
+    before, as every cell but the first meets it in the whole circuit: the
+    memory holds, the cell is preset and integrates on the compare node, the
+    strobe fires, and the memory resamples for four and a half cycles from
+    there. Without it, the memory samples from a settled operating point, as
+    the first cell does after the settle phase.
     """
 
-    def __init__(self, codes, bracket, halvings):
+    def __init__(self, codes, bracket, halvings, after_search=False):
         self.codes         = tuple(codes)
         self.bracket       = bracket
         self.halvings      = halvings
+        self.after_search  = after_search
         self.expected      = tuple(1 if later < earlier else 0
                                    for earlier, later in zip(self.codes, self.codes[1:]))
-        self.sample_end_us = 4.0
-        self.swap_us       = 4.5
-        self.bit_start_us  = tuple(5.0 + 3.0 * bit for bit in range(len(self.codes)))
+        start = PRELUDE_US if after_search else 0.0
+        self.prelude       = dict(PRELUDE) if after_search else {}
+        self.sample_end_us = start + 4.0
+        self.swap_us       = start + 4.5
+        self.bit_start_us  = tuple(start + 5.0 + 3.0 * bit for bit in range(len(self.codes)))
         self.strobe_us     = tuple(start + 2.0 for start in self.bit_start_us)
         self.read_us       = tuple(strobe + 0.5 for strobe in self.strobe_us)
         self.stop_us       = self.read_us[-1] + 0.1
@@ -204,6 +222,13 @@ def deck(header, cells, core_text, plan=FIVE_DECISIONS, search=True, cell=0):
         core,
         ".options reltol=1e-4",
         ".options klu",   # same threshold as the default solver, a fifth less CPU
+        # The memory starts sampling the reference, its gate near 0.9 V. From
+        # zero volts, or from below that level, Newton missed in 100 iterations
+        # and each run's operating point went through gmin stepping (about 970
+        # iterations); from 1.2 V, with room to 400 iterations, it takes 80 to
+        # 330, with the same decisions.
+        ".options itl1=400",
+        ".nodeset v(xcore.xmemory.gate)=1.2",
         "",
         "Vdd     vdd  0 {vdd}",
         "Iref    0 iref 1u",
@@ -234,11 +259,12 @@ def deck(header, cells, core_text, plan=FIVE_DECISIONS, search=True, cell=0):
     for strobe in plan.strobe_us:
         strobe_changes += [strobe, strobe + 0.5]
     lines += [""]
-    lines += pwl("sample", [plan.sample_end_us], start=1)
-    lines += pwl("sel_r", [plan.swap_us], start=1)
-    lines += pwl("sel_cell", [plan.swap_us])
-    lines += pwl("preset", preset_changes)
-    lines += pwl("strobe", strobe_changes)
+    before = lambda name: list(plan.prelude.get(name, ()))
+    lines += pwl("sample", before("sample") + [plan.sample_end_us], start=1)
+    lines += pwl("sel_r", before("sel_r") + [plan.swap_us], start=1)
+    lines += pwl("sel_cell", before("sel_cell") + [plan.swap_us])
+    lines += pwl("preset", before("preset") + preset_changes)
+    lines += pwl("strobe", before("strobe") + strobe_changes)
     for bit in range(TRIM_BITS):
         start, changes = trim_changes(bit, plan)
         lines += pwl(f"t{bit}", changes, start=start)

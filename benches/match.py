@@ -80,12 +80,14 @@ def decision_errors(parameters, trims):
     Along the search path that ends at the transistors' code, each trial is
     one the transistors kept or cleared. A model level above the threshold at
     a kept trial, or below it at a cleared one, is an error of that size, and
-    the cell takes its largest. A positive error reads the cell high.
+    the cell takes its largest. A positive error reads the cell high. The
+    first cell follows the settle phase; every later one meets a reference
+    resampled after the search of the cell before.
     """
     stored = sum(parameters[("bit", b)] for b in range(model.BITS)) + parameters[("extra", 0)]
-    threshold = parameters[("threshold_lsb", 0)]
     errors = {}
     for cell, code in trims.items():
+        threshold = parameters[("threshold_lsb", 0)] + (parameters[("resample_lsb", 0)] if cell > 0 else 0.0)
         worst = 0.0
         kept = 0
         for bit in range(model.TRIM_BITS - 1, -1, -1):
@@ -152,6 +154,7 @@ def comparison(folder, header, cells, temp, whole, whole_trims, prefix=""):
         f"{prefix}decision_error_mean_lsb = {sum(decided.values()) / len(decided):+.5f}",
         f"{prefix}closest_decision_lsb = {closest:.4f}",
         f"{prefix}threshold_lsb = {figures['threshold_lsb']:.4f}",
+        f"{prefix}resample_lsb = {figures['resample_lsb']:.4f}",
         f"{prefix}fullscale_model_ua = {modelled['trim'][1023] * 1e6:.4f}",
         "# trim codes, model   " + " ".join(f"{trims[k]:2d}" for k in range(model.CELLS)),
         "# trim codes, whole   " + " ".join(f"{whole_trims[k]:2d}" for k in range(model.CELLS)),

@@ -35,6 +35,14 @@ READ_TEMP  = 70.0     # read temperature of the drift record
 # own rounding moved every cell of a sample the same way by up to 0.01 LSB.
 FIRST_DECISION = compare.Plan(codes=(16,), bracket=compare.FIVE_DECISIONS.bracket, halvings=6)
 
+# The same decision after the search of the cell before. Only the first cell
+# samples its reference through the settle phase; every later one resamples
+# for four and a half cycles from the state that the last strobe left, and
+# the memory's loop (about 2 us) keeps a residue of it. At typical without
+# mismatch that moved the threshold by about 0.03 LSB, the model's whole
+# decision bias against the transistors.
+AFTER_SEARCH = compare.Plan(codes=(16,), bracket=compare.FIVE_DECISIONS.bracket, halvings=6, after_search=True)
+
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|"
                    r"Timestep too small|no such vector|failed!", re.M)
 VALUE = re.compile(r"^value (\S+) (\S+) (\d+) (\S+)\s*$", re.M)
@@ -263,7 +271,7 @@ def read_points(log, plan):
     return points
 
 
-def parameters(points, temp, output_temp, threshold_lsb, offsets, iref):
+def parameters(points, temp, output_temp, threshold_lsb, resample_lsb, offsets, iref):
     """The model's parameter lines at one temperature, with the output ratios of output_temp."""
     at = lambda code, level, probe: points[(float(output_temp if level != "cal" else temp), code, level, probe)]
     output_low, output_high = (str(level) for level in OUTPUT_LEVELS)
@@ -285,6 +293,7 @@ def parameters(points, temp, output_temp, threshold_lsb, offsets, iref):
     lines.append(f"extra 0 {at(0, 'cal', 'probe_x'):.9e}")
     lines.append(f"vcal 0 {at(0, 'cal', 'vcmp'):.6f}")
     lines.append(f"threshold_lsb 0 {threshold_lsb:.6f}")
+    lines.append(f"resample_lsb 0 {resample_lsb:.6f}")
     lines += [f"decision_lsb {index} {offsets[index]:.6f}" for index in sorted(offsets)]
     lines.append(f"iref 0 {iref:.6e}")
     lines.append(f"vdd 0 {points[(0.0, 0, 'supply', 'vdd')]:.6f}")
@@ -360,17 +369,20 @@ def bisected(path, text, plan):
 
 
 def compare_runs(folder, header, cells, core):
-    """Threshold (LSB) at the first decision, cell 0 at the dump (A) and the windows of both paths."""
-    found, log, _ = bisected(folder / "model_compare.sp", compare.deck(header, cells, core, FIRST_DECISION),
-                             FIRST_DECISION)
+    """Thresholds (LSB) at the first decision from a settled sample and after the search of the
+    cell before, cell 0 at the dump (A) and the windows of both paths."""
+    settled, log, _ = bisected(folder / "model_compare.sp", compare.deck(header, cells, core, FIRST_DECISION),
+                               FIRST_DECISION)
     cell_dc = compare.read_cell_dc(log)
+    after, _, _ = bisected(folder / "model_resample.sp", compare.deck(header, cells, core, AFTER_SEARCH),
+                           AFTER_SEARCH)
 
     windows = {}
     for number, plan in enumerate(PATHS):
         log = run_ngspice(folder / f"model_path{number}.sp", compare.deck(header, cells, core, plan, search=False))
         compare.read_log(log, plan, least_runs=1)
         windows[plan] = compare.read_windows(log, plan)
-    return found, cell_dc, windows
+    return settled, after - settled, cell_dc, windows
 
 
 # ------------------------------------------------------------------------------
@@ -425,7 +437,7 @@ def characterise(folder, header, cells, temp):
     core = CORE.read_text()
     log = run_ngspice(folder / "model_sources.sp", source_deck(header, cells, core, plan))
     points = read_points(log, plan)
-    threshold, cell_dc, windows = compare_runs(folder, header, cells, core)
+    threshold, resample, cell_dc, windows = compare_runs(folder, header, cells, core)
 
     lsb = reference_lsb(points, temp)
     at = lambda code: points[(float(temp), 0, "cal", "probe_m0")] + sum(
@@ -436,7 +448,7 @@ def characterise(folder, header, cells, temp):
     files = {}
     for name, at_temp, output_at in (("corner", temp, temp), ("cold", CAL_TEMP, temp), ("hot", READ_TEMP, READ_TEMP)):
         path = folder / f"model_{name}.par"
-        path.write_text(parameters(points, at_temp, output_at, threshold, offsets, 1e-6))
+        path.write_text(parameters(points, at_temp, output_at, threshold, resample, offsets, 1e-6))
         files[name] = path.name
     reference = 63 * lsb + points[(float(temp), 0, "cal", "probe_x")]
     dump = [(float(temp), DUMP_CODE, "dump", probe) for probe in ("probe_m0", DUMP_PROBE)]
@@ -444,7 +456,7 @@ def characterise(folder, header, cells, temp):
         raise ValueError("the source deck printed no point of cell 0 at its dump")
     whole_cell = sum(points[key] for key in dump)
     draw = (cell_dc - whole_cell) / lsb
-    return files, {"threshold_lsb": threshold, "superposition_lsb": superposition(points, temp) / lsb,
+    return files, {"threshold_lsb": threshold, "resample_lsb": resample, "superposition_lsb": superposition(points, temp) / lsb,
                    "reference_lsb": reference / lsb, "cell_draw_lsb": draw, "offsets": offsets}
 
 
@@ -480,6 +492,7 @@ def main():
     print(f"inl_drift_lsb = {inl['drift']:.4f}")
     print(f"dnl_trim_lsb = {dnl:.4f}")
     print(f"threshold_lsb = {figures['threshold_lsb']:.4f}")
+    print(f"resample_lsb = {figures['resample_lsb']:.4f}")
     print(f"cell_draw_lsb = {figures['cell_draw_lsb']:.5f}")
     print(f"reference_lsb = {figures['reference_lsb']:.4f}")
     print(f"superposition_lsb = {figures['superposition_lsb']:.4f}")

@@ -325,8 +325,10 @@ DR24 to DR26 concern the tracking pass, which is not built yet.
        most 0.05 LSB), and the match bench at tt nominal (row model_match); the
        cell counts and decision errors are recorded in the datasheet, beside the
        per-cell and per-decision thresholds of ``make decisions`` (outside CI).
-       The decision bias above 0.005 LSB stays in signoff/pending
-       (doc/failures.rst, entry 45, attempt 2 of 3).
+       The model bisects a second threshold on a compare deck that opens with
+       the end of the search of the cell before, for every cell after the
+       first; project row decision_bias holds the signed mean decision error
+       of the five tt samples within 0.005 LSB (doc/failures.rst, entry 45).
    * - DR21
      - The compare deck left out trim DACs 1 to 14, so every later device drew
        another mismatch than in the core.

@@ -514,7 +514,9 @@ ngspice run of the schematic at typical, unless the entry names another corner.
           without mismatch, 0.0068 and 0.0032 LSB at samples 1 and 2), where
           the model takes it as equal. The largest moves are at codes 12, 14
           and 15 of the downward path and at code 24 of the upward one.
-:Cause: Not found. A second look (attempt 2) took the flips in the model's own DC
+:Cause: The reference that every cell after the first resamples after the
+        search of the cell before, found in the third attempt (below). A second
+        look (attempt 2) took the flips in the model's own DC
         terms, the cell's DC current at the code plus the share of the delta
         that reaches its drains (0.9968 at tt). Against the compare deck's
         bisected flips the zero-delta window offsets then read +0.113 LSB at
@@ -533,21 +535,42 @@ ngspice run of the schematic at typical, unless the entry names another corner.
         moved it by less than the bisection's step, so none of these is the
         difference. Still untested are the states of the other cells and the
         binary array, and the whole circuit's bias as it settles.
-:Fix: Open (attempt 2 of 3). The second attempt held the cell near its
+:Fix: Repaired in the third attempt. The second attempt held the cell near its
       threshold at every decision of each path run and placed each flip by the
       compare node's distance from its level at the first decision's flip over
-      its slope there. Against the compare deck's bisection (``make
-      decisions``, tt without mismatch and four samples) the later decisions
-      then read -0.005 to -0.012 LSB on the mean and at most -0.019 LSB. On the
-      whole bench's five tt samples, however, the model's own trims agreed with
-      the whole circuit at 10 to 13 cells of 15 against 12 to 14 before, with a
-      signed mean decision error of +0.0016 to +0.0090 LSB against +0.0004 to
-      +0.0075 LSB, every disagreeing cell a code below the whole circuit's. The
-      change was taken out and the model keeps the zero-delta offsets. The
-      residual bias stays in signoff/pending. The third attempt would run the
-      compare deck with the whole circuit's drive of the trim bits and states
-      of the other sources, and take the decision offsets from the whole
-      circuit's own decisions where they differ.
+      its slope there. On the whole bench's five tt samples the model's own
+      trims then agreed with the whole circuit at 10 to 13 cells of 15 against
+      12 to 14 before, so it was taken out.
+
+      The third attempt looked at the whole circuit itself. A whole run at
+      ss_cold without mismatch, with the memory's gate and the compare node
+      saved, showed that only cell 0 samples its reference through the settle
+      phase. Every later cell resamples it for four and a half cycles from the
+      state that the strobe of the cell before left (the compare node near
+      0.60 V), and the sampling loop, the 4 pF hold capacitor over the memory's
+      gm, settles with a time constant of about 2 us: the gate held for cells 1
+      to 14 sat 0.094 mV above cell 0's, and the compare node of each of them
+      gained 6.6 mV less over the first integration. The compare deck, which
+      samples from a settled operating point, decides as cell 0 does. A
+      compare deck that opens with the end of a search (hold, preset, two
+      cycles of integration, the strobe, then the resample) moved the first
+      decision's bisected threshold by +0.027 LSB at tt without mismatch.
+      Leaving the later trim DACs out of the compare deck, which load only
+      vbp, moved the windows by at most 0.003 LSB, and presetting the compare
+      node before the resample left the held gate's residue as it was
+      (+0.10 mV), so neither is the difference.
+
+      The model now bisects both thresholds of each sample: the settled one
+      for cell 0 and the one after a search (row resample_lsb of its
+      parameters, the difference) for every later cell, told apart by the
+      length of the sample phase. On the whole bench's five tt samples
+      (``signoff sim`` of the whole bench, seed 1) its own trims agree with the
+      whole circuit at 15, 14, 13, 13 and 13 cells, and the signed mean
+      decision error reads +0.0000 to +0.0027 LSB, within the 0.005 LSB of the
+      new row decision_bias. The shift read +0.021 to +0.029 LSB at those
+      samples. The remaining disagreeing cells still sit a code below the
+      whole circuit's, at 0.004 to 0.031 LSB from the threshold. The second
+      bisection costs about 20 s of CPU time a model run under load.
 
 46 Cell 0 read through another steering device
 ==============================================
@@ -585,3 +608,26 @@ ngspice run of the schematic at typical, unless the entry names another corner.
       replica node at vdd/2 and leaves the comparator deciding, which no probe
       reaches: 21 s a run, with every figure of the model unchanged to the
       printed digit at tt.
+
+      A second attempt on the budget, in this release, looked for CPU time
+      that changes no figure. The compare deck's operating points started
+      from zero volts, where Newton missed in 100 iterations and each run's
+      operating point went through gmin stepping (about 970 iterations). An
+      initial guess of 1.2 V on the memory's gate, which then samples the
+      reference near 0.9 V, with room to 400 iterations, took a compare run at
+      tt from 22.6 to 17.2 s alone, with the same decisions; the compare bench
+      at ss_cold printed the same five thresholds. The same guess at 0.4 V in
+      the model's source deck, where the idle memory's gate rests at 0.17 V
+      (ff_hot at 70 C) to 0.28 V (ff_hot at 0 C), took tt from 33 to 10 s but
+      ff_hot from 17 to 47 s, because Newton converges only from just above
+      that level; a DC sweep of a point index, each point starting from the
+      one before, needed about 140 Newton iterations a point. Both were left
+      out. In the whole deck ngspice's device bypass took a run at ss_cold
+      from 311 to 241 s but moved 10 of the 15 trims at cal_done, and Gear
+      integration took 397 s, so neither is used. Of its 17,255 accepted time
+      points, 9 a cycle are the floor that the clock grid's breakpoints set
+      (each half cycle restarts at a step of at most 50 ns) and about 120 fall
+      on each of the 75 decisions; the run is 78,127 Newton iterations at
+      about 3 ms of device loading each. The third DR20 attempt adds a
+      bisection to every model run (about 20 s under load), so the budget is
+      missed by more: the row ci:budget stays open (attempt 2 of 3).

@@ -57,6 +57,7 @@ module tidal_model (
   real extra_current;
   real vcal;
   real threshold_lsb;               // net threshold of memory and comparator
+  real resample_lsb;                // its shift where the memory resampled after a search
   real decision_lsb [DECISIONS];    // integrated less DC cell current, by decision
   real iref_nominal;
   real vdd_nominal;
@@ -88,6 +89,7 @@ module tidal_model (
       else if (name == "extra")         extra_current       = value;
       else if (name == "vcal")          vcal                = value;
       else if (name == "threshold_lsb") threshold_lsb       = value;
+      else if (name == "resample_lsb")  resample_lsb        = value;
       else if (name == "decision_lsb")  decision_lsb[index] = value;
       else if (name == "iref")          iref_nominal        = value;
       else if (name == "vdd")           vdd_nominal         = value;
@@ -97,7 +99,7 @@ module tidal_model (
     end
     $fclose(fd);
 
-    if (count != 3 * CELLS + CELLS * TRIM_BITS + 3 * BITS + 5 + DECISIONS)
+    if (count != 3 * CELLS + CELLS * TRIM_BITS + 3 * BITS + 6 + DECISIONS)
       $fatal(1, "tidal_model: %s holds %0d values", path, count);
     loaded = 1'b1;
     -> reloaded;
@@ -185,13 +187,34 @@ module tidal_model (
   real stored, charge, last_time, release_time, difference, present;
   real closest_decision_lsb = 1.0e9;
 
+  // The memory's sampling loop settles with a time constant of about 2 us
+  // (hold capacitor over the memory's gm). After the settle phase it has
+  // sampled for tens of microseconds; between cells it resamples for four
+  // and a half cycles from the state that the last strobe left, and keeps
+  // a residue that shifts the threshold by resample_lsb.
+  real resample_limit_ns = 20000.0;
+  real sample_since;
+  bit  sampling, resampled;
+
   initial begin
     stored       = 0.0;
     charge       = 0.0;
     last_time    = 0.0;
     release_time = 0.0;
+    sample_since = 0.0;
+    sampling     = 1'b0;
+    resampled    = 1'b0;
     q            = 1'b0;
   end
+
+  always @(sample)
+    if (sample === 1'b1 && !sampling) begin
+      sampling     = 1'b1;
+      sample_since = $realtime;
+    end else if (sample === 1'b0 && sampling) begin
+      sampling  = 1'b0;
+      resampled = $realtime - sample_since < resample_limit_ns;
+    end
 
   function automatic bit integrating();
     return sample === 1'b0 && preset === 1'b0;
@@ -233,7 +256,7 @@ module tidal_model (
   endfunction
 
   always @(posedge strobe) begin : decide
-    real integration, level, margin;
+    real integration, level, margin, threshold;
     logic decision;
 
     if (integrating())
@@ -244,9 +267,10 @@ module tidal_model (
     if (!loaded || !integrating() || integration < min_integration_ns)
       decision = 1'bx;
     else begin
-      level    = charge / integration * REFERENCE_LSB / stored + decision_lsb[decision_index()];
-      decision = level > threshold_lsb;
-      margin   = $abs(level - threshold_lsb);
+      level     = charge / integration * REFERENCE_LSB / stored + decision_lsb[decision_index()];
+      threshold = threshold_lsb + (resampled ? resample_lsb : 0.0);
+      decision  = level > threshold;
+      margin    = $abs(level - threshold);
       if (margin < closest_decision_lsb)
         closest_decision_lsb = margin;
     end

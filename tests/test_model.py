@@ -103,12 +103,13 @@ def test_point_plan_takes_the_output_at_the_corner_and_at_70_c():
 def test_trim_bits_are_the_current_at_each_single_bit_less_the_main():
     plan = model.point_plan(27.0)
     points = model.read_points(point_log(plan), plan)
-    lines = model.parameters(points, 27.0, 27.0, 0.01, OFFSETS, 1e-6).splitlines()
+    lines = model.parameters(points, 27.0, 27.0, 0.01, 0.03, OFFSETS, 1e-6).splitlines()
     trims = {int(line.split()[1]): float(line.split()[2]) for line in lines if line.startswith("trim ")}
     assert len(trims) == 75
     for bit in range(5):
         assert trims[bit] == pytest.approx(2 ** bit * 1e-12, rel=1e-6)
     assert "threshold_lsb 0 0.010000" in lines
+    assert "resample_lsb 0 0.030000" in lines
 
 
 def test_reference_lsb_is_the_binary_array_over_63():
@@ -203,13 +204,15 @@ def test_read_trims_fails_on_a_garbled_missing_or_repeated_cell(bad):
         match.read_trims(log)
 
 
-def decision_parameters(main, threshold=0.0):
+def decision_parameters(main, threshold=0.0, resample=0.0):
     values = {("bit", b): 10e-9 * 2 ** b for b in range(6)}
     values[("extra", 0)] = 11.25e-9
     values[("threshold_lsb", 0)] = threshold
-    values[("main", 0)] = main
-    for bit in range(5):
-        values[("trim", bit)] = 2.5e-9 * 2 ** bit
+    values[("resample_lsb", 0)] = resample
+    for cell in range(2):
+        values[("main", cell)] = main
+        for bit in range(5):
+            values[("trim", 5 * cell + bit)] = 2.5e-9 * 2 ** bit
     for index in range(10):
         values[("decision_lsb", index)] = 0.0
     return values
@@ -231,8 +234,17 @@ def test_decision_error_signs_a_model_that_reads_the_cell_high_or_low():
     assert decision_errors(parameters, 15) == pytest.approx(-0.1, rel=1e-3)
 
 
-def decision_errors(parameters, code):
-    return match.decision_errors(parameters, {0: code})[0]
+def test_decision_error_takes_the_resample_shift_after_the_first_cell():
+    stored = 641.25e-9
+    parameters = decision_parameters(stored - 4.1 * 10e-9, resample=0.2)
+    # the threshold of cell 1 lies 0.2 LSB higher, so the transistors' 17 is
+    # kept below it there, where cell 0 reads +0.15 LSB above its own
+    assert decision_errors(parameters, 17) == pytest.approx(0.15, rel=1e-3)
+    assert decision_errors(parameters, 17, cell=1) == pytest.approx(0.0, abs=1e-9)
+
+
+def decision_errors(parameters, code, cell=0):
+    return match.decision_errors(parameters, {cell: code})[cell]
 
 
 # ----------------------------------------------------------------------------

@@ -79,6 +79,11 @@ module tb_logic;
   localparam real EXTRA_NA      = 11.31;
   localparam real THRESHOLD_ONE = 0.06;
   localparam real THRESHOLD_TWO = -0.05;
+  // The first cell's reference follows the settle phase, every later one a
+  // resample after the search of the cell before. The shift is several times
+  // the transistors' (about 0.03 LSB), so that a model without it moves
+  // trims here.
+  localparam real RESAMPLE      = 0.2;
   localparam real VCAL          = 0.9;
   localparam real IREF          = 1.0e-6;
   localparam real VDD           = 1.8;
@@ -125,7 +130,7 @@ module tb_logic;
     return 2 * bit_under_test + ((code >> (bit_under_test + 1)) & 1);
   endfunction
 
-  // The model reads exactly 153 lines, so the file holds no header.
+  // The model reads exactly 154 lines, so the file holds no header.
   task automatic use_set(input int set);
     int fd;
 
@@ -162,6 +167,7 @@ module tb_logic;
     $fdisplay(fd, "extra 0 %.15e", extra_current);
     $fdisplay(fd, "vcal 0 %.6f", VCAL);
     $fdisplay(fd, "threshold_lsb 0 %.6f", threshold_lsb);
+    $fdisplay(fd, "resample_lsb 0 %.6f", RESAMPLE);
     for (int index = 0; index < 2 * TRIM_BITS; index++)
       $fdisplay(fd, "decision_lsb %0d %.6f", index, decision_offset(index));
     $fdisplay(fd, "iref 0 %.6e", IREF);
@@ -194,8 +200,9 @@ module tb_logic;
     return total;
   endfunction
 
-  function automatic real limit(input int code = 0);
-    return reference() * (1.0 + (threshold_lsb - (code == 0 ? 0.0 : decision_offset(decision_index(code))))
+  function automatic real limit(input int k, input int code = 0);
+    return reference() * (1.0 + (threshold_lsb + (k > 0 ? RESAMPLE : 0.0)
+                                 - (code == 0 ? 0.0 : decision_offset(decision_index(code))))
                                  / REFERENCE_LSB);
   endfunction
 
@@ -210,12 +217,12 @@ module tb_logic;
       expected_trim[k] = 0;
       for (int b = TRIM_BITS - 1; b >= 0; b--) begin
         trial = expected_trim[k] | (1 << b);
-        if (cell_at(k, trial) <= limit(trial))
+        if (cell_at(k, trial) <= limit(k, trial))
           expected_trim[k] = trial;
       end
-      if (cell_at(k, 0) > limit())
+      if (cell_at(k, 0) > limit(k))
         needed_below++;
-      if (cell_at(k, 31) < limit())
+      if (cell_at(k, 31) < limit(k))
         needed_above++;
     end
   endtask
@@ -347,7 +354,7 @@ module tb_logic;
       if (!passes(trial == expected_trial))
         report($sformatf("cell %0d bit %0d: trial %0d, expected %0d", cell_index, 4 - bit_index, trial, expected_trial));
 
-      expected_q = cell_at(cell_index, trial) > limit(trial);
+      expected_q = cell_at(cell_index, trial) > limit(cell_index, trial);
       @(negedge clk);
       if (!passes(q === expected_q))
         report($sformatf("cell %0d bit %0d: q %b when read, expected %b", cell_index, 4 - bit_index, q, expected_q));
