@@ -156,7 +156,7 @@ trim_spare), so no cell of the 30 samples a corner reaches either end.
 =========
 
 The results of the CI run of this design are listed in the following table
-(``bash .ci/run`` on a clean clone of commit 7fe69bd, which runs ``signoff run``
+(``bash .ci/run`` on a clean clone of commit a30c54a, which runs ``signoff run``
 on every configuration in signoff/). Each figure is the range over the fixed-seed mismatch
 samples of that run at each corner, and "nominal" marks a row simulated without
 mismatch. The last column names the bench that made the figure, what it simulated
@@ -223,17 +223,17 @@ the flow rows, and the project's own from compare_threshold on.
      - whole, extracted blocks, 5
    * - inl_trim (LSB)
      - at most 1.0
-     - 0.186 to 0.589
+     - 0.186 to 0.543
      - 0.275 to 0.497
-     - 0.173 to 0.472
-     - 0.411
+     - 0.239 to 0.588
+     - 0.412
      - model, model, 20
    * - inl_trim_half (LSB)
      - at most 0.5
-     - 0.186 to 0.589
+     - 0.186 to 0.543
      - 0.275 to 0.497
-     - 0.173 to 0.472
-     - missed at tt
+     - 0.239 to 0.588
+     - missed at tt (2 of 20) and ff_hot (3 of 20)
      - model, model, 20 (stretch)
    * - inl_raw (LSB)
      - reported
@@ -244,10 +244,10 @@ the flow rows, and the project's own from compare_threshold on.
      - model, model, 20
    * - inl_drift (LSB)
      - at most 1.0
-     - 0.187 to 0.609
+     - 0.288 to 0.488
      - 0.275 to 0.511
-     - 0.203 to 0.680
-     - 0.320
+     - 0.212 to 0.670
+     - 0.330
      - model, model, 20 (stretch)
    * - model_match (LSB)
      - at most 0.25
@@ -342,10 +342,10 @@ the flow rows, and the project's own from compare_threshold on.
      - array, extracted blocks, 30 (mean and 3 sigma)
    * - decision_margin (LSB)
      - at least 0.04
-     - 0.1141
+     - 0.0878
      -
      -
-     - 0.074
+     - 0.048
      - model, model, nominal
    * - cell_draw (LSB)
      - -0.002 to 0.002
@@ -360,7 +360,14 @@ the flow rows, and the project's own from compare_threshold on.
      -
      -
      - 0.032
-     - match, model and extracted blocks, 5
+     - whole, model and extracted blocks, 5
+   * - decision_bias (LSB)
+     - -0.005 to 0.005
+     - +0.0000 to +0.0027
+     -
+     -
+     - 0.0023
+     - whole, model and extracted blocks, 5
    * - noise_estimate (LSB)
      - at most 0.12
      - 0.1159
@@ -372,7 +379,7 @@ the flow rows, and the project's own from compare_threshold on.
      - at most 90
      - 24.4
      - 25.9
-     - 24.3
+     - 24.7
      - 64.1
      - startup, extracted blocks, nominal
    * - memory_pm_mismatch (deg)
@@ -581,7 +588,10 @@ output on its own probe, give every main current, every trim bit of every cell,
 every binary bit and the extra source at vcal, and each source's current at 0 V
 and 0.5 V. The core keeps the order of its instances, so a mismatch sample draws
 the same devices as in the whole circuit. The compare path's net threshold comes
-from the compare bench's deck, bisected at the first decision after the hold.
+from the compare bench's deck, bisected at the first decision after the hold,
+once with the memory sampling from a settled operating point (cell 0, which
+samples through the settle phase) and once after the end of a search of the
+cell before (every later cell).
 The same points are taken at 0 C and 70 C. The model then calibrates in Icarus
 with tidal_cal and sweeps all 1024 codes into 50 kOhm, once trimmed and once at
 trim code 16, and once more at 70 C with the trims found at 0 C. The INL is the
@@ -600,19 +610,23 @@ corner (21 at tt, which adds the run without mismatch of decision_margin).
      - ss_cold
      - ff_hot
    * - MSB-transition DNL after trim
-     - 0.034 to 0.182
-     - 0.100 to 0.165
-     - 0.114 to 0.223
-   * - Compare path's net threshold
-     - -0.012 to 0.037
-     - -0.018 to 0.031
-     - -0.015 to 0.059
+     - 0.034 to 0.166
+     - 0.088 to 0.166
+     - 0.108 to 0.177
+   * - Compare path's net threshold, settled sample
+     - -0.061 to -0.022
+     - -0.055 to -0.014
+     - -0.081 to -0.030
+   * - Its shift after a search (resample_lsb)
+     - +0.009 to +0.032
+     - +0.014 to +0.025
+     - +0.021 to +0.041
    * - Stored reference
      - 64.12 to 64.17
      - 64.11 to 64.15
      - 64.14 to 64.18
    * - Trim DAC superposition error
-     - 0.0007 to 0.0014
+     - 0.0007 to 0.0016
      - 0.0010 to 0.0018
      - 0.0008 to 0.0013
 
@@ -621,8 +635,16 @@ simulated current at trim codes 15 and 31 and the sum of its single bits, so the
 trim DAC is linear to well within a hundredth of an LSB and the model's sum of bit
 currents stands.
 
-The compare path's threshold is bisected once a sample, at cell 0's first
-decision after the hold, to 0.005 LSB. Each later decision integrates a cell
+The compare path's threshold is bisected twice a sample, at cell 0's first
+decision after the hold, to 0.005 LSB. Only the first cell samples its reference
+through the 80 settle cycles; every later cell resamples it for four and a half
+cycles from the state that the strobe of the cell before left, and the memory's
+sampling loop (the 4 pF hold capacitor over the memory's gm, about 2 us) keeps a
+residue of it: the held gate of cells 1 to 14 sat 0.094 mV above cell 0's in a
+whole run at ss_cold without mismatch. The second bisection runs the compare deck
+opened with the end of a search (hold, preset, two cycles of integration, the
+strobe, then the resample), and the model takes its difference from the first
+(resample_lsb) for every decision whose sample phase lasted less than 20 us. Each later decision integrates a cell
 current that differs from the DC current by the cell's own transient, so the
 model adds to each decision the integrated less the DC current of cell 0 at that
 position, indexed by the bit under test and the bit above it. These offsets come
@@ -662,39 +684,39 @@ end points.
      - +0.0000
      - 0.0196
    * - sample 1
-     - 0.260
-     - 0.250
+     - 0.0080
      - 0.0132
-     - 14
-     - +0.0004
+     - 0.0132
+     - 15
+     - +0.0000
      - 0.0198
    * - sample 2
-     - 0.508
-     - 0.499
+     - 0.257
+     - 0.246
      - 0.0183
-     - 13
-     - +0.0039
+     - 14
+     - +0.0015
      - 0.0239
    * - sample 3
      - 0.515
      - 0.508
      - 0.0129
      - 13
-     - +0.0050
+     - +0.0012
      - 0.0242
    * - sample 4
-     - 0.767
-     - 0.759
+     - 0.511
+     - 0.503
      - 0.0177
-     - 12
-     - +0.0057
+     - 13
+     - +0.0010
      - 0.0244
    * - sample 5
-     - 0.800
-     - 0.793
+     - 0.524
+     - 0.516
      - 0.0174
-     - 12
-     - +0.0075
+     - 13
+     - +0.0027
      - 0.0196
 
 The boundary error of the model's own calibration under mismatch gates nothing,
@@ -743,18 +765,15 @@ integrated-less-DC offset, as the model's decision compares them. Without
 mismatch the cells agree within 0.005 LSB, and under mismatch each cell's own
 transient moves its decision by up to 0.016 LSB against cell 0's, whose offset
 the model takes for every cell. The net threshold also moves up by 0.001 to 0.015
-LSB at the later decisions, which the model does not yet follow (doc/failures.rst,
-entry 45): the model's decisions at the later positions carry about 0.003 to
-0.008 LSB of bias at tt, above the 0.005 LSB aimed at, and the whole bench's
-signed mean decision error reads +0.0004 to +0.0075 LSB (signoff/pending). The
-figures in this table leave out the error of the model's zero-delta window
-offsets themselves. A second attempt took the flips in the model's own DC terms,
-where those offsets read up to +0.113 LSB from the compare deck's flips (code
-24), and took new offsets from runs that hold the cell near its threshold at
-every decision; they agreed with the compare deck's flips within 0.019 LSB, but
-the model's own trims then agreed with the whole circuit at fewer cells (10 to 13
-of 15 against 12 to 14), so the compare deck and the whole circuit do not decide
-alike at the later positions and the change was taken out.
+LSB at the later decisions, which the model does not follow. These bisections
+sample from a settled operating point, so they leave out the resample's residue
+that every cell after the first meets in the whole circuit (above). Before the
+model took that residue, its own trims agreed with the whole circuit at 12 to 14
+cells of 15 at the five tt samples and the signed mean decision error read
++0.0004 to +0.0075 LSB, every disagreeing cell a code below the whole circuit's;
+with it they agree at 13 to 15 cells and the error reads +0.0000 to +0.0027 LSB
+(row decision_bias, doc/failures.rst, entry 45). The disagreeing cells left
+still sit a code below, at 0.004 to 0.031 LSB from the threshold.
 
 7 Calibration logic
 ===================

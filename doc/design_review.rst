@@ -287,8 +287,8 @@ carries on the numbering. It is listed in the following table with the change ma
        3.80 LSB, 0.18 and 0.08 LSB from codes 14 and 15. The reference, and so the
        centring of the trimmed cells on 64 LSB, is unchanged.
      - Model bench, project row decision_margin (closest_decision_lsb at least
-       0.04 LSB at typical without mismatch, 0.1141 LSB in the CI run), which the
-       planted fault trim_offset_dumped fails at 0.0346 LSB. Match bench, row
+       0.04 LSB at typical without mismatch, 0.0878 LSB in the CI run), which the
+       planted fault trim_offset_dumped fails at 0.0114 LSB. Match bench, row
        model_match.
 
 

@@ -570,7 +570,8 @@ ngspice run of the schematic at typical, unless the entry names another corner.
       new row decision_bias. The shift read +0.021 to +0.029 LSB at those
       samples. The remaining disagreeing cells still sit a code below the
       whole circuit's, at 0.004 to 0.031 LSB from the threshold. The second
-      bisection costs about 20 s of CPU time a model run under load.
+      bisection took 46.9 s a model run on average in the CI run of this
+      change (eight runs at once).
 
 46 Cell 0 read through another steering device
 ==============================================
@@ -620,14 +621,25 @@ ngspice run of the schematic at typical, unless the entry names another corner.
       the model's source deck, where the idle memory's gate rests at 0.17 V
       (ff_hot at 70 C) to 0.28 V (ff_hot at 0 C), took tt from 33 to 10 s but
       ff_hot from 17 to 47 s, because Newton converges only from just above
-      that level; a DC sweep of a point index, each point starting from the
-      one before, needed about 140 Newton iterations a point. Both were left
-      out. In the whole deck ngspice's device bypass took a run at ss_cold
+      that level. A DC sweep of a point index, each point starting from the
+      one before, gave the same currents within 0.001 LSB, but with the same
+      guess it took 52 s at ff_hot and without it 74 s at tt, most points
+      again through gmin stepping. Both were left out. In the whole deck ngspice's device bypass took a run at ss_cold
       from 311 to 241 s but moved 10 of the 15 trims at cal_done, and Gear
       integration took 397 s, so neither is used. Of its 17,255 accepted time
       points, 9 a cycle are the floor that the clock grid's breakpoints set
       (each half cycle restarts at a step of at most 50 ns) and about 120 fall
       on each of the 75 decisions; the run is 78,127 Newton iterations at
       about 3 ms of device loading each. The third DR20 attempt adds a
-      bisection to every model run (about 20 s under load), so the budget is
-      missed by more: the row ci:budget stays open (attempt 2 of 3).
+      bisection to every model run (46.9 s on average in CI), and the CI run
+      of that change took 42.4 min of wall time and 302.2 CPU min: the row
+      ci:budget stays open (attempt 2 of 3). A third attempt would take the
+      resample's residue from one transient run, the held gate's difference
+      times the memory's gm (0.1 mV at about 3 uS gives 0.03 LSB, as the
+      bisection found at tt), instead of a second bisection, and would look
+      for a start of the source deck's operating points that holds at every
+      corner. The compare node's level before the strobe does not serve for
+      the residue: over its slope (0.17 V/LSB) it gave 0.081 LSB at tt
+      without mismatch where the bisection gave 0.026 LSB, so the deck after
+      a search flips about 9 mV lower in the compare node less its replica
+      than the settled deck, for a reason not looked into.

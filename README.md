@@ -41,7 +41,7 @@ iref --> tidal_bias --> vbp, vbc
 
 The datasheet, doc/datasheet.rst, holds the pins, the operating conditions, the calibration sequence, the results at every corner with the range over the mismatch samples, the real-number model and its match with the transistors, the calibration logic with its bench and flow, and the plots. Its figures come from the CI run of this design (`bash .ci/run` on a clean clone), and each names the bench that made it and whether it comes from the model, the schematic or the extracted layout.
 
-In that run every configuration ended SIGNOFF PASS, and signoff/pending holds two rows of the project's own: the model's decisions still carry more bias than the 0.005 LSB aimed at (doc/failures.rst, entry 45), and CI takes longer than its budget (section 6). After calibration the whole circuit at the three corners, five mismatch samples each, gave a full scale of 10.01 to 10.29 uA and an MSB-transition DNL of at most 0.205 LSB (limit 0.5 LSB), on the extracted blocks. The model gave an INL after trim of at most 0.589 LSB over all 1024 codes and 20 samples a corner (limit 1.0 LSB), and it matched the whole circuit at the 16 MSB-boundary codes within 0.0080 LSB at typical (limit 0.25 LSB). The four planted faults were each caught. The design review and its findings are in doc/design_review.rst, the design failures met on the way in doc/failures.rst, and the crossings of the corner ranges, run outside CI with `make crossings`, in doc/crossings.rst.
+In that run every configuration ended SIGNOFF PASS, and signoff/pending holds one row of the project's own: CI takes longer than its budget (section 6). After calibration the whole circuit at the three corners, five mismatch samples each, gave a full scale of 10.01 to 10.29 uA and an MSB-transition DNL of at most 0.205 LSB (limit 0.5 LSB), on the extracted blocks. The model gave an INL after trim of at most 0.588 LSB over all 1024 codes and 20 samples a corner (limit 1.0 LSB), it matched the whole circuit at the 16 MSB-boundary codes within 0.0080 LSB at typical (limit 0.25 LSB), and at the whole bench's five typical samples its own calibration chose the whole circuit's trim at 13 to 15 cells of 15, with a signed mean decision error of +0.0000 to +0.0027 LSB (row decision_bias, at most 0.005 LSB). The four planted faults were each caught. The design review and its findings are in doc/design_review.rst, the design failures met on the way in doc/failures.rst, and the crossings of the corner ranges, run outside CI with `make crossings`, in doc/crossings.rst.
 
 ## 4 Getting started
 
@@ -72,11 +72,11 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 
 ## 6 CPU time
 
-The last CI run of this design (`time bash .ci/run` with an empty HOME on a clean clone of commit 7fe69bd, eight cores) ended SIGN-OFF PASSED, every configuration SIGNOFF PASS, in 31.5 min of wall time and 227.0 min of user+sys CPU time (`time`: 223.6 min user, 3.4 min sys). signoff/tidal.toml took 29.4 min of it, tidal_array.toml 0.7 min, tidal_comparator.toml 1.1 min, and tidal_memory.toml and tidal_switch.toml 0.1 min each. **This misses the CI budget of 30 min of wall time and about 200 CPU min**, by 5 % and 14 %. A second CI run on the same machine, of commit c354144, which changes only the README, the docs and signoff/pending, also ended SIGN-OFF PASSED, in 34.5 min and 243.8 CPU min (signoff/tidal.toml 32.0 min), and a third, of commit 8398f2f, which adds to it only text in the README, doc/failures.rst and signoff/pending and a comment of the memory bench, in 37.8 min and 268.7 CPU min (signoff/tidal.toml 35.1 min), so one machine moved the figures by up to a sixth between runs of the same circuits and benches. The CI run of the release before took 31.6 min and 228.6 CPU min on another machine.
+The last CI run of this design (`time bash .ci/run` with an empty HOME on a clean clone of commit a30c54a, eight cores) ended SIGN-OFF PASSED, every configuration SIGNOFF PASS, in 42.4 min of wall time and 302.2 min of user+sys CPU time (`time`: 298.1 min user, 4.1 min sys). signoff/tidal.toml took 39.9 min of it, tidal_array.toml 0.8 min, tidal_comparator.toml 1.2 min, and tidal_memory.toml and tidal_switch.toml 0.1 min each. **This misses the CI budget of 30 min of wall time and about 200 CPU min**, by 41 % and 51 %, and stays open in signoff/pending. The three CI runs of the commits before it, on the same machine and with the same circuits (7fe69bd, c354144 and 8398f2f, the last two changing only text), took 31.5, 34.5 and 37.8 min and 227.0, 243.8 and 268.7 CPU min, so one machine moved the figures by up to a sixth between runs of the same design. The CI run of the release before took 31.6 min and 228.6 CPU min on another machine.
 
-Where the time goes in that run, as the sum of each run folder's span (wall time of runs that share eight cores, so close to their CPU time): 15 whole-circuit runs 108 min (6.6 to 7.3 min each at ss_cold and ff_hot; 8.3 min on average at tt, where each run also takes the model of its own sample), 61 model runs 68 min (about 67 s each), 90 array runs 12 min, the compare bench's 15 runs 10.5 min, the match bench's one run 5.2 min, the memory bench's 18 runs 4.6 min, the flow 2.3 min and the three faults about 1 min of wall time. Eight runs at once cost more CPU time than one alone: the ff_hot sample 1 whole run took 4.5 min of CPU time by itself on the same machine against 7.1 min in CI, of which 200 of 268 s were ngspice's device loads over 82,482 Newton iterations at 22,496 time points (3,868 of them rejected) for 608.75 us.
+Where the time goes in the last run, as the sum of each run folder's span (wall time of runs that share eight cores, so close to their CPU time): 61 model runs 132.3 min (about 130 s each; on average the source deck's 26 operating points 31.7 s, the settled bisection 29.5 s, the bisection after a search 46.9 s and the two path runs 20.1 s), 15 whole-circuit runs 107.2 min (5.7 to 9.8 min each, the longest at tt, where each also takes the model of its own sample), the compare bench's 15 runs 13.8 min, 90 array runs 12.9 min, the match bench's one run 7.4 min, the memory bench's 18 runs 6.2 min, the flow 2.8 min and the three faults 1.7 min of wall time. Against the run of 8398f2f the model's runs grew by about 38 min: the bisection after a search, which repairs the model's decision bias (doc/failures.rst, entry 45), took 46.9 s a run under load, while the other decks of a model run, which did not change or got faster by themselves, took longer than in that run (source deck 31.7 s against 23.7 s, settled bisection 29.5 s against 25.0 s). Eight runs at once cost more CPU time than one alone: the ff_hot sample 1 whole run took 4.5 min of CPU time by itself against 7.1 min in CI, and a model run at tt without mismatch about 66 s by itself.
 
-This release took three costs out: the match bench no longer repeats the whole bench's five tt samples (about 33 CPU min: five whole runs and their model runs), the memory bench holds its hold states on the core of its sampling run instead of a second core (6 runs at tt: 7.4 to 1.8 CPU min), and the model's source deck holds the replica node so that its operating points need no gmin stepping (44 to 21 s a run in a test of the deck alone; 23.7 s on average in CI). The CI total did not fall with them. The CI machine ran the unchanged decks more slowly than the one that ran the release before (the model's compare and path decks took 25.0 and 16.4 s a run against 22 and 15 s), and the same commit was not run on both, so how much of the difference is the machine is not known. The same whole run with trtol 15 or 30 on its .options line took the same 22,496 time points, so the next cut is sought in the whole deck's events, which break the time step at every clock edge and every bridge ramp, or in fewer runs.
+This release took out one cost that changes no figure: the compare deck's operating points now start from an initial guess on the memory's gate with room to 400 Newton iterations, which took a compare run at tt from 22.6 to 17.2 s by itself with the same decisions. What else was tried and left out (device bypass, Gear integration, DC sweeps and initial guesses in the model's source deck), and why, is in doc/failures.rst, entry 47. A third attempt would take the resample's residue from one transient run, the held gate's difference times the memory's gm, instead of a second bisection, and would look for a cheaper start of the source deck's operating points that holds at every corner.
 
 `make decisions` (outside CI) took 12.4 min of wall time and 36.6 min of CPU time for tt without mismatch and two samples, in its run for the release before.
 
