@@ -51,7 +51,6 @@ class Plan:
         self.codes         = tuple(codes)
         self.bracket       = bracket
         self.halvings      = halvings
-        self.after_search  = after_search
         self.expected      = tuple(1 if later < earlier else 0
                                    for earlier, later in zip(self.codes, self.codes[1:]))
         start = PRELUDE_US if after_search else 0.0
