@@ -632,7 +632,8 @@ ngspice run of the schematic at typical, unless the entry names another corner.
       on each of the 75 decisions; the run is 78,127 Newton iterations at
       about 3 ms of device loading each. The third DR20 attempt adds a
       bisection to every model run (46.9 s on average in CI), and the CI run
-      of that change took 42.4 min of wall time and 302.2 CPU min: the row
+      of that change took 42.4 min of wall time and 302.2 CPU min (48.4 min and
+      336.1 CPU min in a rerun of the same circuits): the row
       ci:budget stays open (attempt 2 of 3). A third attempt would take the
       resample's residue from one transient run, the held gate's difference
       times the memory's gm (0.1 mV at about 3 uS gives 0.03 LSB, as the
