@@ -72,9 +72,20 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 
 ## 6 CPU time
 
-The last CI run of this design (`time bash .ci/run` with an empty HOME on a clean clone of commit a30c54a, eight cores) ended SIGN-OFF PASSED, every configuration SIGNOFF PASS, in 42.4 min of wall time and 302.2 min of user+sys CPU time (`time`: 298.1 min user, 4.1 min sys). signoff/tidal.toml took 39.9 min of it, tidal_array.toml 0.8 min, tidal_comparator.toml 1.2 min, and tidal_memory.toml and tidal_switch.toml 0.1 min each. **This misses the CI budget of 30 min of wall time and about 200 CPU min**, by 41 % and 51 %, and stays open in signoff/pending. A run of commit e6c543e, which only drops an attribute that nothing read from the compare bench's plan, printed the same figures and again ended SIGN-OFF PASSED, in 48.4 min and 336.1 CPU min (331.9 min user, 4.2 min sys; signoff/tidal.toml 45.6 min). A run of commit 8f4d3b4, which changes only the text of the datasheet and this file, again printed the same figures and ended SIGN-OFF PASSED, in 36.1 min and 259.3 CPU min (252.6 min user, 6.7 min sys; signoff/tidal.toml 33.1 min), a quarter less than the run of e6c543e with the same circuits. The three CI runs of the commits before it, on the same machine and with the same circuits (7fe69bd, c354144 and 8398f2f, the last two changing only text), took 31.5, 34.5 and 37.8 min and 227.0, 243.8 and 268.7 CPU min, so one machine moved the figures by up to a sixth between runs of the same design. The CI run of the release before took 31.6 min and 228.6 CPU min on another machine.
+The CI runs of this release are listed in the following table. Each is `time bash .ci/run` with an empty HOME on a clean clone on eight cores, and each ended SIGN-OFF PASSED with every configuration SIGNOFF PASS. The runs of 7fe69bd to a30c54a were made on one machine. Commits with the same model in the table simulate the same circuits, and the runs from a30c54a on printed the same figures. The datasheet's figures come from the run of a30c54a.
 
-Where the time goes in the last run, as the sum of each run folder's span (wall time of runs that share eight cores, so close to their CPU time): 61 model runs 132.3 min (about 130 s each; on average the source deck's 26 operating points 31.7 s, the settled bisection 29.5 s, the bisection after a search 46.9 s and the two path runs 20.1 s), 15 whole-circuit runs 107.2 min (5.7 to 9.8 min each, the longest at tt, where each also takes the model of its own sample), the compare bench's 15 runs 13.8 min, 90 array runs 12.9 min, the match bench's one run 7.4 min, the memory bench's 18 runs 6.2 min, the flow 2.8 min and the three faults 1.7 min of wall time. Against the run of 8398f2f the model's runs grew by about 38 min: the bisection after a search, which repairs the model's decision bias (doc/failures.rst, entry 45), took 46.9 s a run under load, while the other decks of a model run, which did not change or got faster by themselves, took longer than in that run (source deck 31.7 s against 23.7 s, settled bisection 29.5 s against 25.0 s). Eight runs at once cost more CPU time than one alone: the ff_hot sample 1 whole run took 4.5 min of CPU time by itself against 7.1 min in CI, and a model run at tt without mismatch about 66 s by itself.
+| Commit  | Model         | Wall (min) | User+sys CPU (min) | User (min) | Sys (min) | signoff/tidal.toml (min) |
+|---------|---------------|-----------:|-------------------:|-----------:|----------:|-------------------------:|
+| 7fe69bd | one bisection |       31.5 |              227.0 | not recorded | not recorded | not recorded |
+| c354144 | one bisection |       34.5 |              243.8 | not recorded | not recorded | not recorded |
+| 8398f2f | one bisection |       37.8 |              268.7 | not recorded | not recorded | not recorded |
+| a30c54a | two bisections |      42.4 |              302.2 |      298.1 |       4.1 |                     39.9 |
+| e6c543e | two bisections |      48.4 |              336.1 |      331.9 |       4.2 |                     45.6 |
+| 8f4d3b4 | two bisections |      36.1 |              259.3 |      252.6 |       6.7 |                     33.1 |
+
+**Every run misses the CI budget of 30 min of wall time and about 200 CPU min**, which stays open in signoff/pending. Runs of the same circuits differ by up to a quarter (e6c543e against 8f4d3b4). In the run of a30c54a, tidal_array.toml took 0.8 min, tidal_comparator.toml 1.2 min, and tidal_memory.toml and tidal_switch.toml 0.1 min each. The CI run of the release before took 31.6 min and 228.6 CPU min on another machine.
+
+Where the time goes in the run of a30c54a, as the sum of each run folder's span (wall time of runs that share eight cores, so close to their CPU time): 61 model runs 132.3 min (about 130 s each; on average the source deck's 26 operating points 31.7 s, the settled bisection 29.5 s, the bisection after a search 46.9 s and the two path runs 20.1 s), 15 whole-circuit runs 107.2 min (5.7 to 9.8 min each, the longest at tt, where each also takes the model of its own sample), the compare bench's 15 runs 13.8 min, 90 array runs 12.9 min, the match bench's one run 7.4 min, the memory bench's 18 runs 6.2 min, the flow 2.8 min and the three faults 1.7 min of wall time. Against the run of 8398f2f the model's runs grew by about 38 min: the bisection after a search, which repairs the model's decision bias (doc/failures.rst, entry 45), took 46.9 s a run under load, while the other decks of a model run, which did not change or got faster by themselves, took longer than in that run (source deck 31.7 s against 23.7 s, settled bisection 29.5 s against 25.0 s). Eight runs at once cost more CPU time than one alone: the ff_hot sample 1 whole run took 4.5 min of CPU time by itself against 7.1 min in CI, and a model run at tt without mismatch about 66 s by itself.
 
 This release took out one cost that changes no figure: the compare deck's operating points now start from an initial guess on the memory's gate with room to 400 Newton iterations, which took a compare run at tt from 22.6 to 17.2 s by itself with the same decisions. What else was tried and left out (device bypass, Gear integration, DC sweeps and initial guesses in the model's source deck), and why, is in doc/failures.rst, entry 47. A third attempt would take the resample's residue from one transient run, the held gate's difference times the memory's gm, instead of a second bisection, and would look for a cheaper start of the source deck's operating points that holds at every corner.
 
@@ -84,7 +95,7 @@ The simulated whole circuit contains 932 MOSFET instances (15 trim DACs of 33, 1
 
 ## 7 Drawn blocks
 
-Four leaf blocks are drawn, each by one Magic Tcl script in layout/ that `make layout` runs, and each has a sign-off configuration of kind analog with one row on the block alone. The benches of signoff/tidal.toml simulate every drawn block from its extraction (capacitance only, coupling included), while the bias and the trim DACs are schematics and the nets between blocks keep their estimated wire loads. The drawn blocks are listed in the following table, with the results of `signoff run` on each block's configuration in the CI run of section 6 (doc/datasheet.rst, section 5.1, gives their figures).
+Four leaf blocks are drawn, each by one Magic Tcl script in layout/ that `make layout` runs, and each has a sign-off configuration of kind analog with one row on the block alone. The benches of signoff/tidal.toml simulate every drawn block from its extraction (capacitance only, coupling included), while the bias and the trim DACs are schematics and the nets between blocks keep their estimated wire loads. The drawn blocks are listed in the following table, with the results of `signoff run` on each block's configuration in the CI run of a30c54a (section 6). doc/datasheet.rst, section 5.1, gives their figures.
 
 | Block            | Size (um)     | Devices                          | DRC and LVS | Row on the block alone                         | Picture                |
 |------------------|---------------|----------------------------------|-------------|------------------------------------------------|------------------------|
