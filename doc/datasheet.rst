@@ -476,6 +476,16 @@ from the release of rst_n and cal_start at 20.25 us, against the 381 cycles of
 the sequence, because the first rising edge comes 0.75 us after the release and
 the start synchroniser takes two more edges.
 
+The start-up time runs from the end of the 10 us supply ramp to the last
+crossing of 0.1 mV of error on vbp or vbc, and it differs between CI runs of
+the same circuits by up to 0.5 us (the table gives the run of a30c54a). At tt, ss_cold and ff_hot the run of commit 8f4d3b4
+printed 24.36, 25.90 and 24.30 us, and the run of commit e88a1c3 printed 24.80,
+26.19 and 24.30 us. Their decks were the same, and their extracted netlists
+held the same capacitors, which Magic wrote in another order and with their
+terminals swapped. ngspice then took other time steps (345 and 343 points at tt,
+at most 1 us apart), and the crossing is interpolated between them. Every other
+row of section 5 printed the same worst figure and range in both runs.
+
 5.1 Drawn blocks
 ----------------
 

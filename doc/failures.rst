@@ -644,3 +644,21 @@ ngspice run of the schematic at typical, unless the entry names another corner.
       without mismatch where the bisection gave 0.026 LSB, so the deck after
       a search flips about 9 mV lower in the compare node less its replica
       than the settled deck, for a reason not looked into.
+
+48 Start-up time between runs
+=============================
+
+:Symptom: Two CI runs of the same circuits (commits 8f4d3b4 and e88a1c3)
+          printed the start-up time at tt as 24.36 and 24.80 us and at
+          ss_cold as 25.90 and 26.19 us. Every other row printed the same
+          worst figure and range.
+:Cause: The decks were the same. Magic writes the drawn blocks' extracted
+        capacitors in a different order, and with their terminals swapped,
+        from one extraction to the next. Sorted and with each pair in one
+        order, the two netlists hold the same capacitors. ngspice then takes
+        other time steps (345 and 343 points at tt), which the bench allows
+        up to 1 us apart, and the crossing is interpolated between them.
+:Fix: None yet. The row keeps 64 us of margin against its 90 us limit, and
+      the datasheet quotes each run by commit. A smaller maximum step in
+      benches/startup.sp, or extracted netlists written in a fixed order,
+      might make the figure repeat. Neither was tried.

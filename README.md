@@ -72,7 +72,7 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 
 ## 6 CPU time
 
-The CI runs of this release are listed in the following table. Each is `time bash .ci/run` with an empty HOME on a clean clone on eight cores, and each ended SIGN-OFF PASSED with every configuration SIGNOFF PASS. The runs of 7fe69bd to a30c54a were made on one machine. Commits with the same model in the table simulate the same circuits, and the runs from a30c54a on printed the same figures. The datasheet's figures come from the run of a30c54a.
+The CI runs of this release are listed in the following table. Each is `time bash .ci/run` with an empty HOME on a clean clone on eight cores, and each ended SIGN-OFF PASSED with every configuration SIGNOFF PASS. The runs of 7fe69bd to a30c54a were made on one machine. The run of e88a1c3 was made from a clone beside the locked limits, so its lock check compared them. Commits with the same model in the table simulate the same circuits, and the runs from a30c54a on printed the same worst figure of every row except the start-up time, which moved by up to 0.5 us between runs (datasheet section 5, doc/failures.rst entry 48). The datasheet's figures come from the run of a30c54a.
 
 | Commit  | Model         | Wall (min) | User+sys CPU (min) | User (min) | Sys (min) | signoff/tidal.toml (min) |
 |---------|---------------|-----------:|-------------------:|-----------:|----------:|-------------------------:|
@@ -82,8 +82,9 @@ The CI runs of this release are listed in the following table. Each is `time bas
 | a30c54a | two bisections |      42.4 |              302.2 |      298.1 |       4.1 |                     39.9 |
 | e6c543e | two bisections |      48.4 |              336.1 |      331.9 |       4.2 |                     45.6 |
 | 8f4d3b4 | two bisections |      36.1 |              259.3 |      252.6 |       6.7 |                     33.1 |
+| e88a1c3 | two bisections |      33.4 |              229.0 |      223.0 |       6.0 |                     30.5 |
 
-**Every run misses the CI budget of 30 min of wall time and about 200 CPU min**, which stays open in signoff/pending. Runs of the same circuits differ by up to a quarter (e6c543e against 8f4d3b4). In the run of a30c54a, tidal_array.toml took 0.8 min, tidal_comparator.toml 1.2 min, and tidal_memory.toml and tidal_switch.toml 0.1 min each. The CI run of the release before took 31.6 min and 228.6 CPU min on another machine.
+**Every run misses the CI budget of 30 min of wall time and about 200 CPU min**, which stays open in signoff/pending. Runs of the same circuits took 33.4 to 48.4 min (e88a1c3 and e6c543e). In the run of a30c54a, tidal_array.toml took 0.8 min, tidal_comparator.toml 1.2 min, and tidal_memory.toml and tidal_switch.toml 0.1 min each. The CI run of the release before took 31.6 min and 228.6 CPU min on another machine.
 
 Where the time goes in the run of a30c54a, as the sum of each run folder's span (wall time of runs that share eight cores, so close to their CPU time): 61 model runs 132.3 min (about 130 s each; on average the source deck's 26 operating points 31.7 s, the settled bisection 29.5 s, the bisection after a search 46.9 s and the two path runs 20.1 s), 15 whole-circuit runs 107.2 min (5.7 to 9.8 min each, the longest at tt, where each also takes the model of its own sample), the compare bench's 15 runs 13.8 min, 90 array runs 12.9 min, the match bench's one run 7.4 min, the memory bench's 18 runs 6.2 min, the flow 2.8 min and the three faults 1.7 min of wall time. Against the run of 8398f2f the model's runs grew by about 38 min: the bisection after a search, which repairs the model's decision bias (doc/failures.rst, entry 45), took 46.9 s a run under load, while the other decks of a model run, which did not change or got faster by themselves, took longer than in that run (source deck 31.7 s against 23.7 s, settled bisection 29.5 s against 25.0 s). Eight runs at once cost more CPU time than one alone: the ff_hot sample 1 whole run took 4.5 min of CPU time by itself against 7.1 min in CI, and a model run at tt without mismatch about 66 s by itself.
 
