@@ -449,7 +449,7 @@ the flow rows, and the project's own from compare_threshold on.
 dnl_raw, inl_trim_half, inl_raw and inl_drift are stretch rows, which gate
 nothing. inl_trim_half is missed at 2 of the 20 tt samples and 3 of the 20
 ff_hot samples (worst 0.588 LSB, at ff_hot) and met at every ss_cold sample
-(at most 0.497 LSB). The INL after trim adds up the trim
+(at most 0.497 LSB), and it stays in signoff/pending. The INL after trim adds up the trim
 residuals of the cells and the binary array's own weight errors, which the
 calibration does not correct. main_spread is the row of the drawn-array
 configuration (signoff/tidal_array.toml), whose LVS and DRC also pass in the same

@@ -41,7 +41,7 @@ iref --> tidal_bias --> vbp, vbc
 
 The datasheet, doc/datasheet.rst, holds the pins, the operating conditions, the calibration sequence, the results at every corner with the range over the mismatch samples, the real-number model and its match with the transistors, the calibration logic with its bench and flow, and the plots. Its figures come from the CI run of this design (`bash .ci/run` on a clean clone), and each names the bench that made it and whether it comes from the model, the schematic or the extracted layout.
 
-In that run every configuration ended SIGNOFF PASS, and signoff/pending holds one row of the project's own: CI takes longer than its budget (section 6). After calibration the whole circuit at the three corners, five mismatch samples each, gave a full scale of 10.01 to 10.29 uA and an MSB-transition DNL of at most 0.205 LSB (limit 0.5 LSB), on the extracted blocks. The model gave an INL after trim of at most 0.588 LSB over all 1024 codes and 20 samples a corner (limit 1.0 LSB). That misses the stretch row inl_trim_half (at most 0.5 LSB, which gates nothing) at 2 of the 20 tt samples and 3 of the 20 ff_hot samples, and meets it at every ss_cold sample. The model matched the whole circuit at the 16 MSB-boundary codes within 0.0080 LSB at typical (limit 0.25 LSB), and at the whole bench's five typical samples its own calibration chose the whole circuit's trim at 13 to 15 cells of 15, with a signed mean decision error of +0.0000 to +0.0027 LSB (row decision_bias, at most 0.005 LSB). The four planted faults were each caught. The design review and its findings are in doc/design_review.rst, the design failures met on the way in doc/failures.rst, and the crossings of the corner ranges, run outside CI with `make crossings`, in doc/crossings.rst.
+In that run every configuration ended SIGNOFF PASS, and signoff/pending holds two rows of the project's own: CI takes longer than its budget (section 6), and the stretch row inl_trim_half is missed (below). After calibration the whole circuit at the three corners, five mismatch samples each, gave a full scale of 10.01 to 10.29 uA and an MSB-transition DNL of at most 0.205 LSB (limit 0.5 LSB), on the extracted blocks. The model gave an INL after trim of at most 0.588 LSB over all 1024 codes and 20 samples a corner (limit 1.0 LSB). That misses the stretch row inl_trim_half (at most 0.5 LSB, which gates nothing) at 2 of the 20 tt samples and 3 of the 20 ff_hot samples, and meets it at every ss_cold sample, so the row stays in signoff/pending. The model matched the whole circuit at the 16 MSB-boundary codes within 0.0080 LSB at typical (limit 0.25 LSB), and at the whole bench's five typical samples its own calibration chose the whole circuit's trim at 13 to 15 cells of 15, with a signed mean decision error of +0.0000 to +0.0027 LSB (row decision_bias, at most 0.005 LSB). The four planted faults were each caught. The design review and its findings are in doc/design_review.rst, the design failures met on the way in doc/failures.rst, and the crossings of the corner ranges, run outside CI with `make crossings`, in doc/crossings.rst.
 
 ## 4 Getting started
 
