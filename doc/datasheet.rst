@@ -478,13 +478,16 @@ the start synchroniser takes two more edges.
 
 The start-up time runs from the end of the 10 us supply ramp to the last
 crossing of 0.1 mV of error on vbp or vbc, and it differs between CI runs of
-the same circuits by up to 0.5 us (the table gives the run of a30c54a). At tt, ss_cold and ff_hot the run of commit 8f4d3b4
-printed 24.36, 25.90 and 24.30 us, and the run of commit e88a1c3 printed 24.80,
-26.19 and 24.30 us. Their decks were the same, and their extracted netlists
-held the same capacitors, which Magic wrote in another order and with their
-terminals swapped. ngspice then took other time steps (345 and 343 points at tt,
-at most 1 us apart), and the crossing is interpolated between them. Every other
-row of section 5 printed the same worst figure and range in both runs.
+the same circuits by up to 0.5 us (the table gives the run of a30c54a). At tt,
+ss_cold and ff_hot the run of commit 8f4d3b4 printed 24.36, 25.90 and 24.30 us,
+the run of commit e88a1c3 printed 24.80, 26.19 and 24.30 us, and the run of
+commit b3e1fc7 printed 24.33, 25.91 and 24.28 us. The decks of the first two
+were the same, and their extracted netlists held the same capacitors, which
+Magic wrote in another order and with their terminals swapped. ngspice then
+took other time steps (345 and 343 points at tt, at most 1 us apart), and the
+crossing is interpolated between them. Every other row of signoff/tidal.toml
+printed the same worst figure and range in all three runs, and the blocks' own
+rows printed the same in the runs of 8f4d3b4 and b3e1fc7.
 
 5.1 Drawn blocks
 ----------------

@@ -648,13 +648,13 @@ ngspice run of the schematic at typical, unless the entry names another corner.
 48 Start-up time between runs
 =============================
 
-:Symptom: Two CI runs of the same circuits (commits 8f4d3b4 and e88a1c3)
-          printed the start-up time at tt as 24.36 and 24.80 us and at
-          ss_cold as 25.90 and 26.19 us. Every other row printed the same
-          worst figure and range.
-:Cause: The decks were the same. Magic writes the drawn blocks' extracted
-        capacitors in a different order, and with their terminals swapped,
-        from one extraction to the next. Sorted and with each pair in one
+:Symptom: Three CI runs of the same circuits (commits 8f4d3b4, e88a1c3
+          and b3e1fc7) printed the start-up time at tt as 24.36, 24.80 and
+          24.33 us and at ss_cold as 25.90, 26.19 and 25.91 us. Every other
+          row of signoff/tidal.toml printed the same worst figure and range.
+:Cause: The decks of the first two runs were the same. Magic writes the
+        drawn blocks' extracted capacitors in a different order, and with
+        their terminals swapped, from one extraction to the next. Sorted and with each pair in one
         order, the two netlists hold the same capacitors. ngspice then takes
         other time steps (345 and 343 points at tt), which the bench allows
         up to 1 us apart, and the crossing is interpolated between them.

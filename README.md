@@ -72,7 +72,7 @@ Four planted faults, each a patch that signoff applies to a copy of the project,
 
 ## 6 CPU time
 
-The CI runs of this release are listed in the following table. Each is `time bash .ci/run` with an empty HOME on a clean clone on eight cores, and each ended SIGN-OFF PASSED with every configuration SIGNOFF PASS. The runs of 7fe69bd to a30c54a were made on one machine. The run of e88a1c3 was made from a clone beside the locked limits, so its lock check compared them. Commits with the same model in the table simulate the same circuits, and the runs from a30c54a on printed the same worst figure of every row except the start-up time, which moved by up to 0.5 us between runs (datasheet section 5, doc/failures.rst entry 48). The datasheet's figures come from the run of a30c54a.
+The CI runs of this release are listed in the following table. Each is `time bash .ci/run` with an empty HOME on a clean clone on eight cores, and each ended SIGN-OFF PASSED with every configuration SIGNOFF PASS. The runs of 7fe69bd to a30c54a were made on one machine. The runs of e88a1c3 and b3e1fc7 were made from a clone beside the locked limits, so their lock checks compared them. Commits with the same model in the table simulate the same circuits, and the runs from a30c54a on printed the same worst figure of every row except the start-up time, which moved by up to 0.5 us between runs (datasheet section 5, doc/failures.rst entry 48). The datasheet's figures come from the run of a30c54a.
 
 | Commit  | Model         | Wall (min) | User+sys CPU (min) | User (min) | Sys (min) | signoff/tidal.toml (min) |
 |---------|---------------|-----------:|-------------------:|-----------:|----------:|-------------------------:|
@@ -83,6 +83,7 @@ The CI runs of this release are listed in the following table. Each is `time bas
 | e6c543e | two bisections |      48.4 |              336.1 |      331.9 |       4.2 |                     45.6 |
 | 8f4d3b4 | two bisections |      36.1 |              259.3 |      252.6 |       6.7 |                     33.1 |
 | e88a1c3 | two bisections |      33.4 |              229.0 |      223.0 |       6.0 |                     30.5 |
+| b3e1fc7 | two bisections |      35.1 |              249.6 |      243.6 |       6.1 |                     32.7 |
 
 **Every run misses the CI budget of 30 min of wall time and about 200 CPU min**, which stays open in signoff/pending. Runs of the same circuits took 33.4 to 48.4 min (e88a1c3 and e6c543e). In the run of a30c54a, tidal_array.toml took 0.8 min, tidal_comparator.toml 1.2 min, and tidal_memory.toml and tidal_switch.toml 0.1 min each. The CI run of the release before took 31.6 min and 228.6 CPU min on another machine.
 
